@@ -1,0 +1,157 @@
+# ==============================================================================
+# schedule.py -- cycle schedules of the words and pattern benches
+# ==============================================================================
+
+from dataclasses import dataclass
+
+# ------------------------------------------------------------------------------
+# Bench timing and output
+# ------------------------------------------------------------------------------
+FIRST_EDGE_NS = 10.0
+INPUT_DELAY_NS = 0.2
+PERIOD_NS = {"words": 5.0, "pattern": 4.0}
+DATA_FILE = {"words": "words.data", "pattern": "pattern.data"}
+
+VECTORS = ("time", "clk", "q0", "q1", "q2", "q3", "se",
+           "bl0", "blb0", "bl1", "blb1", "bl2", "blb2", "bl3", "blb3")
+
+# ------------------------------------------------------------------------------
+# Organisation
+# ------------------------------------------------------------------------------
+ROWS = 16
+GROUPS = 4
+BITS = 4
+WORD_MASK = (1 << BITS) - 1
+ADDRESS_MASK = ROWS * GROUPS - 1
+IDLE_EVERY = 8
+
+ADDRESS_PINS = ("a5", "a4", "a3", "a2", "a1", "a0")
+DATA_PINS = ("d3", "d2", "d1", "d0")
+INPUT_PINS = ("cen", "wen") + ADDRESS_PINS + DATA_PINS
+
+
+@dataclass(frozen=True)
+class Cycle:
+    kind: str
+    address: int
+    data: int
+    expect: int | None = None
+
+    @property
+    def row(self):
+        return self.address >> 2
+
+    @property
+    def group(self):
+        return self.address & 3
+
+    def levels(self):
+        levels = {"cen": int(self.kind == "idle"),
+                  "wen": int(self.kind == "read")}
+        for index, pin in enumerate(ADDRESS_PINS):
+            levels[pin] = self.address >> (5 - index) & 1
+        for index, pin in enumerate(DATA_PINS):
+            levels[pin] = self.data >> (3 - index) & 1
+        return levels
+
+
+@dataclass(frozen=True)
+class Schedule:
+    name: str
+    cycles: tuple
+    before: Cycle
+
+    def reads(self):
+        return [index for index, cycle in enumerate(self.cycles)
+                if cycle.kind == "read"]
+
+
+# ------------------------------------------------------------------------------
+# Cycle builders
+# ------------------------------------------------------------------------------
+def write(row, group, value):
+    return Cycle("write", row << 2 | group, value)
+
+
+def read(row, group, value):
+    return Cycle("read", row << 2 | group, value ^ WORD_MASK, value)
+
+
+def idle(following, flip=ADDRESS_MASK):
+    return Cycle("idle", following.address ^ flip, following.data ^ WORD_MASK)
+
+
+def with_idles(accesses, flip=ADDRESS_MASK, adjacent=None):
+    # An idle cycle may not split the pair starting at index adjacent.
+    cycles = []
+    for index, access in enumerate(accesses):
+        cycles.append(access)
+        following = index + 1
+        if following % IDLE_EVERY or following == len(accesses):
+            continue
+        if index == adjacent:
+            continue
+        cycles.append(idle(accesses[following], flip))
+    return cycles
+
+
+# ------------------------------------------------------------------------------
+# Words bench
+# ------------------------------------------------------------------------------
+def words_schedule():
+    writes = []
+    for row in range(ROWS):
+        writes.append(write(row, row % 4, 0b1010 if row % 2 == 0 else 0b0101))
+    for row in range(ROWS):
+        writes.append(write(row, (row % 4 + 2) % 4, row))
+    writes.append(write(0, 1, 0b0001))
+    writes.append(write(0, 3, 0b0100))
+
+    contents = {(cycle.row, cycle.group): cycle.data for cycle in writes}
+
+    def read_back(row, group):
+        return read(row, group, contents[(row, group)])
+
+    reads = [read_back(5, 1)]
+    reads += [read_back(row, row % 4) for row in range(ROWS)]
+    reads += [read_back(row, (row % 4 + 2) % 4) for row in range(ROWS)]
+    reads += [read_back(0, 1), read_back(0, 3)]
+
+    accesses = writes + reads
+    body = with_idles(accesses, adjacent=len(writes) - 1)
+    opening = [idle(accesses[0]), idle(accesses[0])]
+    return Schedule("words", tuple(opening + body), opening[0])
+
+
+# ------------------------------------------------------------------------------
+# Pattern bench
+# ------------------------------------------------------------------------------
+def checkerboard(row, group, invert):
+    return WORD_MASK if (row + group) % 2 != invert else 0
+
+
+def pattern_schedule(quarter):
+    if quarter not in range(4):
+        raise ValueError(f"quarter must be 0 to 3, not {quarter!r}")
+    half = quarter % 2
+    invert = quarter // 2
+    words = [(half * 8 + row, group) for row in range(8) for group in range(GROUPS)]
+
+    writes = [write(row, group, checkerboard(row, group, invert))
+              for row, group in words]
+    reads = [read(row, group, checkerboard(row, group, invert))
+             for row, group in words]
+
+    # a5 selects the half under test and is held for the whole run, idle
+    # cycles included.
+    flip = ADDRESS_MASK >> 1
+    cycles = with_idles(writes + reads, flip)
+    return Schedule("pattern", tuple(cycles), idle(writes[0], flip))
+
+
+def build(name, quarter=0):
+    if name == "words":
+        return words_schedule()
+    if name == "pattern":
+        return pattern_schedule(quarter)
+    raise ValueError(f"unknown bench {name!r}")

@@ -1,0 +1,192 @@
+* ==============================================================================
+* control.spice -- input registers, cycle clock, detector and timing
+* ==============================================================================
+
+.subckt control clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0
++ dbl se_far rclk
++ cki cki_b pre_b det skew_in wl_en ce rd ra5 ra4 ra3 ra2
++ rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 we_en
++ dq3 dq2 dq1 dq0 vdd vss
+
+* ------------------------------------------------------------------------------
+* Input registers
+* ------------------------------------------------------------------------------
+
+Xreg_cen  clk cen  vss vss vdd vdd cen_r  sky130_fd_sc_hd__dfxtp_1
+Xreg_wen  clk wen  vss vss vdd vdd wen_r  sky130_fd_sc_hd__dfxtp_1
+Xreg_a5   clk a5   vss vss vdd vdd ra5    sky130_fd_sc_hd__dfxtp_1
+Xreg_a4   clk a4   vss vss vdd vdd ra4    sky130_fd_sc_hd__dfxtp_1
+Xreg_a3   clk a3   vss vss vdd vdd ra3    sky130_fd_sc_hd__dfxtp_1
+Xreg_a2   clk a2   vss vss vdd vdd ra2    sky130_fd_sc_hd__dfxtp_1
+Xreg_a1   clk a1   vss vss vdd vdd ra1    sky130_fd_sc_hd__dfxtp_1
+Xreg_a0   clk a0   vss vss vdd vdd ra0    sky130_fd_sc_hd__dfxtp_1
+Xreg_d3   clk d3   vss vss vdd vdd dq3    sky130_fd_sc_hd__dfxtp_1
+Xreg_d2   clk d2   vss vss vdd vdd dq2    sky130_fd_sc_hd__dfxtp_1
+Xreg_d1   clk d1   vss vss vdd vdd dq1    sky130_fd_sc_hd__dfxtp_1
+Xreg_d0   clk d0   vss vss vdd vdd dq0    sky130_fd_sc_hd__dfxtp_1
+
+* ------------------------------------------------------------------------------
+* Cycle clock
+* ------------------------------------------------------------------------------
+
+* Set by clk, cleared by the reset level, so a cycle ends on its own and
+* the macro returns to idle from any power-up state.
+Xcycle clk vdd rst_b vss vss vdd vdd cyc sky130_fd_sc_hd__dfrtp_1
+
+* cki buffer
+XPckb   cki_b     cyc       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the cki stage
+XNckb   cki_b     cyc       vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+XPcki   cki       cki_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy AND, window, precharge and skew inputs
+XNcki   cki       cki_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
+
+* skew stage input
+XPckd    ckd       cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one detector-copy load
+XNckd    ckd       cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+
+* precharge buffer, low while idle
+XPpr1   pre_n     cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 12 um output stage
+XNpr1   pre_n     cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 90 fF of precharge gates and wire
+XNpr2   pre_b     pre_n     vss       vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet
+
+* ------------------------------------------------------------------------------
+* Detector and its copy in the skew stage
+* ------------------------------------------------------------------------------
+
+* The copy sees ckd fall as the detector sees the dummy bitline fall, and
+* carries the same three gate loads. ckd lags cki by one inverter, which
+* stands in for the slow ramp of the dummy bitline at the detector input.
+XPdet   det       dbl       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise into three gate loads
+XNdet   det       dbl       vss       vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak, trips early near 1.0 V
+XPskw   skew_in   ckd       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal to the detector
+XNskw   skew_in   ckd       vss       vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ equal to the detector
+
+* copy loads
+XNskla  skl_y     skew_in   skl_s     vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ kill gate input
+XNsklb  skl_s     vss       vss       vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the device above
+XPskla  skl_y     skew_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ kill gate input
+XPsklb  skl_y     vss       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal to the device above
+XPskd   skd_y     skew_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay chain input
+XNskd   skd_y     skew_in   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* ------------------------------------------------------------------------------
+* Wordline kill
+* ------------------------------------------------------------------------------
+
+* Reads end the wordlines at the detector. Writes hold them for the delay
+* chain, so a weak cell still flips at trim code 0.
+* write extension
+XPdl1   dl1       det       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
+XNdl1   dl1       det       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPdl2   dl2       dl1       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XNdl2   dl2       dl1       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPdl3   dl3       dl2       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XNdl3   dl3       dl2       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPdl4   dl4       dl3       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XNdl4   dl4       dl3       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPdl5   det_dly_b dl4       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XNdl5   det_dly_b dl4       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNholda hold      we        hold_s    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static in reads, 2x for the stack
+XNholdb hold_s    det_dly_b vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XPholda hold      we        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPholdb hold      det_dly_b vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the device above
+
+* kill, at the wl_driver inputs
+XNkilla wl_en     det       kill_s    vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 18 driver inputs and wire, det on top
+XNkillb kill_s    hold      vss       vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the device above
+XPkilla wl_en     det       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rise restores the drivers next cycle
+XPkillb wl_en     hold      vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal to the device above
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+
+* The reset waits for the wordlines to be killed and for sense-enable at the
+* far end, and holds while the dummy bitline stays low.
+XPkld   killed    wl_en     vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load
+XNkld   killed    wl_en     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNrsta  rst_b     killed    rst_s     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one flip-flop reset pin
+XNrstb  rst_s     se_far    vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XPrsta  rst_b     killed    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast release
+XPrstb  rst_b     se_far    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+
+* ------------------------------------------------------------------------------
+* Cycle type
+* ------------------------------------------------------------------------------
+
+XPce    ce        cen_r     vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four NAND4 gates
+XNce    ce        cen_r     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPwnb   wen_r_b   wen_r     vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate
+XNwnb   wen_r_b   wen_r     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPrda   rd        cen_r     rd_s      vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x for the stack
+XPrdb   rd_s      wen_r_b   vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal to the device above
+XNrda   rd        cen_r     vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four latch gates
+XNrdb   rd        wen_r_b   vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XPwea   we        cen_r     we_s      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+XPweb   we_s      wen_r     vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XNwea   we        cen_r     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate
+XNweb   we        wen_r     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the device above
+
+* ------------------------------------------------------------------------------
+* Write window
+* ------------------------------------------------------------------------------
+
+* Opens at rclk, after the registers have settled, and closes at cki, after
+* the wordlines have fallen.
+Xwindow rclk window cki vss vss vdd vdd window sky130_fd_sc_hd__o21a_1
+XNwena  we_en_b   window    wen_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the write selects
+XNwenb  wen_s     we        vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPwena  we_en_b   window    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched rise
+XPwenb  we_en_b   we        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XPwdrv  we_en     we_en_b   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four write drivers, about 40 fF
+XNwdrv  we_en     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+
+* ------------------------------------------------------------------------------
+* Column group decode
+* ------------------------------------------------------------------------------
+
+XPa1    ra1_b     ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static before cki
+XNa1    ra1_b     ra1       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPa0    ra0_b     ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static before cki
+XNa0    ra0_b     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* group 0
+XNgs0a  rsel_b0   ra1_b     gs0_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight read-mux gates and wire
+XNgs0b  gs0_s     ra0_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgs0a  rsel_b0   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as nfet
+XPgs0b  rsel_b0   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw0a  wsel0     we_en_b   gw0_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the stack
+XPgw0b  gw0_s     rsel_b0   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XNgw0a  wsel0     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight write-mux gates
+XNgw0b  wsel0     rsel_b0   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+
+* group 1
+XNgs1a  rsel_b1   ra1_b     gs1_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XNgs1b  gs1_s     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgs1a  rsel_b1   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XPgs1b  rsel_b1   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw1a  wsel1     we_en_b   gw1_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
+XPgw1b  gw1_s     rsel_b1   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XNgw1a  wsel1     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XNgw1b  wsel1     rsel_b1   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+
+* group 2
+XNgs2a  rsel_b2   ra1       gs2_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XNgs2b  gs2_s     ra0_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgs2a  rsel_b2   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XPgs2b  rsel_b2   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw2a  wsel2     we_en_b   gw2_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
+XPgw2b  gw2_s     rsel_b2   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XNgw2a  wsel2     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XNgw2b  wsel2     rsel_b2   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+
+* group 3
+XNgs3a  rsel_b3   ra1       gs3_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XNgs3b  gs3_s     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgs3a  rsel_b3   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XPgs3b  rsel_b3   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw3a  wsel3     we_en_b   gw3_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
+XPgw3b  gw3_s     rsel_b3   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XNgw3a  wsel3     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XNgw3b  wsel3     rsel_b3   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+
+.ends control

@@ -1,0 +1,13 @@
+# ==============================================================================
+# conftest.py -- import paths for the bench and generator tests
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+for folder in ("benches", "tools"):
+    path = str(ROOT / folder)
+    if path not in sys.path:
+        sys.path.insert(0, path)

@@ -1,0 +1,487 @@
+# ==============================================================================
+# test_readout.py -- read-out figures on known-answer waveforms
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import readout
+import schedule
+from schedule import idle, read, write
+
+VDD = 1.8
+LEVEL = VDD / 2
+PERIOD = 5.0
+FIRST = schedule.FIRST_EDGE_NS
+STEP = 0.01
+RAMP = 0.04
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Synthetic bench
+# ------------------------------------------------------------------------------
+class Trace:
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def move(self, start, end, level):
+        self.points += [(start, self.points[-1][1]), (end, level)]
+
+    def ramp(self, centre, level):
+        self.move(centre - RAMP / 2, centre + RAMP / 2, level)
+
+    def sample(self, time):
+        times, levels = zip(*self.points)
+        return np.interp(time, times, levels)
+
+
+class Bench:
+    """Waveforms whose crossings and differentials are set per read and bit."""
+
+    def __init__(self, cycles, period=PERIOD):
+        self.cycles = list(cycles)
+        self.period = period
+        self.edges = FIRST + period * np.arange(len(self.cycles) + 1)
+        self.q_delay = {}
+        self.se_delay = {}
+        self.margin = {}
+        self.stuck_q = set()
+        self.no_se = set()
+        self.q_words = {}
+
+    def waves(self):
+        stop = self.edges[-1] + self.period
+        time = np.arange(0.0, stop, STEP)
+        waves = {"time": time}
+
+        clock = Trace(0.0)
+        for edge in self.edges:
+            clock.ramp(edge, VDD)
+            clock.ramp(edge + self.period / 2, 0.0)
+        waves["clk"] = clock.sample(time)
+
+        current = 0
+        q_traces = [Trace(0.0) for _ in range(schedule.BITS)]
+        for index, cycle in enumerate(self.cycles):
+            word = self.q_words.get(index, cycle.expect if cycle.kind == "read" else None)
+            if word is None:
+                continue
+            for bit, trace in enumerate(q_traces):
+                value = word >> bit & 1
+                if (index, bit) in self.stuck_q or value == current >> bit & 1:
+                    continue
+                delay = self.q_delay.get((index, bit), 1.0)
+                trace.ramp(self.edges[index] + delay, VDD * value)
+                current ^= 1 << bit
+        for bit, trace in enumerate(q_traces):
+            waves[f"q{bit}"] = trace.sample(time)
+
+        sense = Trace(0.0)
+        lines = [(Trace(VDD), Trace(VDD)) for _ in range(schedule.BITS)]
+        for index, cycle in enumerate(self.cycles):
+            if cycle.kind != "read":
+                continue
+            edge = self.edges[index]
+            delay = self.se_delay.get(index, 0.8)
+            release = edge + 0.6 * self.period
+            if index not in self.no_se:
+                sense.ramp(edge + delay, VDD)
+                sense.ramp(release, 0.0)
+            for bit, (true, complement) in enumerate(lines):
+                margin = self.margin.get((index, bit), 0.2)
+                high = bool(cycle.expect >> bit & 1) == (margin > 0)
+                # The falling side drops linearly so that the pair is margin
+                # apart at the sense instant and twice that at the release.
+                falling = complement if high else true
+                falling.move(edge, edge + 2 * delay, VDD - 2 * abs(margin))
+                falling.ramp(release, VDD)
+        waves["se"] = sense.sample(time)
+        for bit, (true, complement) in enumerate(lines):
+            waves[f"bl{bit}"] = true.sample(time)
+            waves[f"blb{bit}"] = complement.sample(time)
+        return waves
+
+    def timing(self, waves=None):
+        waves = self.waves() if waves is None else waves
+        return readout.clock_edges(waves, len(self.cycles), LEVEL)
+
+    def access(self):
+        waves = self.waves()
+        edges, following, _ = self.timing(waves)
+        return readout.access_times(self.cycles, waves, edges, following, LEVEL)
+
+    def margins(self):
+        waves = self.waves()
+        edges, following, _ = self.timing(waves)
+        return readout.sense_margins(self.cycles, waves, edges, following, LEVEL)
+
+
+def write_data(path, waves):
+    columns = [waves["time"] * 1e-9] + [
+        waves[name] if name != "time" else waves["time"] * 1e-9 for name in schedule.VECTORS]
+    header = " ".join(readout.expected_header())
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=header, comments="")
+
+
+# Cycles 2, 4 and 5 are timed reads. Cycle 1 is the first read and cycle 6
+# is not a full toggle.
+SMALL = [
+    write(0, 0, 0b1010),
+    read(0, 0, 0b1010),
+    read(1, 1, 0b0101),
+    idle(read(2, 2, 0b1010)),
+    read(2, 2, 0b1010),
+    read(3, 3, 0b0101),
+    read(4, 0, 0b0111),
+    idle(write(0, 0, 0)),
+]
+TIMED = [2, 4, 5]
+
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+def test_clock_edges_are_the_rising_crossings():
+    bench = Bench(SMALL)
+    edges, following, period = bench.timing()
+    assert period == pytest.approx(PERIOD, abs=1e-9)
+    assert edges == pytest.approx(bench.edges[:-1], abs=1e-9)
+    assert following == pytest.approx(bench.edges[1:], abs=1e-9)
+
+
+def test_clock_period_is_measured():
+    bench = Bench(SMALL, period=3.0)
+    bench.q_delay = {(2, 0): 2.5}
+    assert bench.timing()[2] == pytest.approx(3.0, abs=1e-9)
+    assert bench.access()[2] == pytest.approx(2.5, abs=1e-9)
+
+
+def test_missing_clock_edges_fail():
+    bench = Bench(SMALL)
+    waves = bench.waves()
+    with pytest.raises(readout.ReadoutError, match="shorter"):
+        readout.clock_edges(waves, len(SMALL) + 3, LEVEL)
+
+
+# ------------------------------------------------------------------------------
+# Access
+# ------------------------------------------------------------------------------
+def test_timed_reads():
+    assert readout.timed_reads(SMALL) == TIMED
+
+
+@pytest.mark.parametrize("slow_read", TIMED)
+@pytest.mark.parametrize("slow_bit", range(4))
+def test_access_is_the_latest_bit_of_the_slowest_read(slow_read, slow_bit):
+    bench = Bench(SMALL)
+    for index in TIMED:
+        for bit in range(4):
+            bench.q_delay[(index, bit)] = 0.5 + 0.1 * bit + 0.05 * index
+    bench.q_delay[(slow_read, slow_bit)] = 1.37
+    access = bench.access()
+    assert set(access) == set(TIMED)
+    assert access[slow_read] == pytest.approx(1.37, abs=1e-9)
+    assert max(access.values()) == pytest.approx(1.37, abs=1e-9)
+
+
+def test_access_ignores_untimed_reads():
+    bench = Bench(SMALL)
+    for bit in range(4):
+        bench.q_delay[(1, bit)] = 3.9
+        bench.q_delay[(6, bit)] = 3.9
+    bench.q_delay[(4, 2)] = 0.73
+    for index in TIMED:
+        for bit in range(4):
+            bench.q_delay.setdefault((index, bit), 0.41)
+    assert max(bench.access().values()) == pytest.approx(0.73, abs=1e-9)
+
+
+def test_access_fails_when_a_bit_never_moves():
+    bench = Bench(SMALL)
+    bench.stuck_q = {(4, 1)}
+    with pytest.raises(readout.ReadoutError, match="cycle 4: q1"):
+        bench.access()
+
+
+def test_access_fails_when_a_bit_moves_the_wrong_way():
+    # q3 rises where the expected word asks it to fall.
+    bench = Bench(SMALL)
+    bench.q_words = {1: 0b0010, 2: 0b1101}
+    with pytest.raises(readout.ReadoutError, match="cycle 2: q3 does not fall"):
+        bench.access()
+
+
+def test_access_fails_when_a_bit_moves_after_the_next_edge():
+    bench = Bench(SMALL)
+    bench.q_delay[(5, 0)] = PERIOD + 0.3
+    with pytest.raises(readout.ReadoutError, match="cycle 5: q0"):
+        bench.access()
+
+
+# ------------------------------------------------------------------------------
+# Bitline differential
+# ------------------------------------------------------------------------------
+READS = [1, 2, 4, 5, 6]
+
+
+def test_margins_are_signed_toward_the_expected_data():
+    bench = Bench(SMALL)
+    bench.se_delay = {index: 0.6 + 0.1 * index for index in READS}
+    for index in READS:
+        for bit in range(4):
+            bench.margin[(index, bit)] = 0.1 + 0.01 * index + 0.002 * bit
+    bench.margin[(4, 1)] = -0.05
+    margins = bench.margins()
+    assert set(margins) == {(index, bit) for index in READS for bit in range(4)}
+    for key, value in margins.items():
+        assert value == pytest.approx(bench.margin[key], abs=1e-9)
+
+
+@pytest.mark.parametrize("small_read, large_read", [(1, 6), (6, 1), (4, 2)])
+def test_smallest_and_largest_margin(small_read, large_read):
+    bench = Bench(SMALL)
+    for index in READS:
+        for bit in range(4):
+            bench.margin[(index, bit)] = 0.3
+    bench.margin[(small_read, 3)] = 0.121
+    bench.margin[(small_read, 0)] = 0.187
+    bench.margin[(large_read, 0)] = 0.642
+    values = bench.margins().values()
+    assert min(values) == pytest.approx(0.121, abs=1e-9)
+    assert max(values) == pytest.approx(0.642, abs=1e-9)
+
+
+def test_margin_fails_without_sense_enable():
+    bench = Bench(SMALL)
+    bench.no_se = {5}
+    with pytest.raises(readout.ReadoutError, match="cycle 5: se"):
+        bench.margins()
+
+
+# ------------------------------------------------------------------------------
+# Errors
+# ------------------------------------------------------------------------------
+def test_error_count():
+    cycles = [idle(write(0, 0, 1)), write(0, 0, 1), read(0, 0, 0b1010),
+              write(1, 0, 2), idle(read(0, 0, 3)), read(0, 0, 0b0011)]
+    assert readout.count_errors(cycles, [0b1111, 0b0110, 0b1010, 0b1010, 0b1010, 0b0011]) == 0
+    assert readout.count_errors(cycles, [0, 0, 0b1000, 0b1000, 0b1000, 0b0011]) == 1
+    assert readout.count_errors(cycles, [0, 0, 0b1010, 0b1011, 0b1010, 0b0011]) == 1
+    assert readout.count_errors(cycles, [0, 0, 0b1010, 0b1010, 0b0101, 0b1100]) == 8
+
+
+def test_sampled_words_and_errors():
+    bench = Bench(SMALL)
+    bench.q_words = {2: 0b1001}
+    waves = bench.waves()
+    edges, _, period = bench.timing(waves)
+    words = readout.sample_words(waves, edges + period - 0.1, LEVEL)
+    assert words == [0b0000, 0b1010, 0b1001, 0b1001, 0b1010, 0b0101, 0b0111, 0b0111]
+    # q2 and q3 are wrong at cycle 2, and the idle cycle after it holds that word.
+    assert readout.count_errors(SMALL, words) == 2
+
+
+# ------------------------------------------------------------------------------
+# Whole run
+# ------------------------------------------------------------------------------
+def words_bench():
+    plan = schedule.words_schedule()
+    bench = Bench(plan.cycles)
+    timed = readout.timed_reads(plan.cycles)
+    for number, index in enumerate(plan.reads()):
+        bench.se_delay[index] = 0.7 + 0.001 * number
+        for bit in range(4):
+            bench.q_delay[(index, bit)] = 1.2 + 0.01 * bit
+            bench.margin[(index, bit)] = 0.25 + 0.001 * number + 0.0001 * bit
+    bench.q_delay[(timed[5], 2)] = 2.345
+    bench.margin[(plan.reads()[10], 1)] = 0.1234
+    bench.margin[(plan.reads()[20], 3)] = 0.4321
+    return bench
+
+
+def run_main(monkeypatch, folder, bench="words", vdd=VDD, quarter=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    if quarter is not None:
+        monkeypatch.setenv("SIGNOFF_QUARTER", str(quarter))
+    return readout.main([bench])
+
+
+def test_words_run(tmp_path, monkeypatch, capsys):
+    write_data(tmp_path / "words.data", words_bench().waves())
+    assert run_main(monkeypatch, tmp_path) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "errors = 0",
+        "t_access_ns = 2.3450",
+        "dv_sense_mv = 123.4000",
+        "dv_largest_read_mv = 432.1000",
+    ]
+
+
+def test_words_run_counts_errors(tmp_path, monkeypatch, capsys):
+    bench = words_bench()
+    last = bench.cycles[-2]
+    bench.q_words = {len(bench.cycles) - 2: last.expect ^ 0b0100}
+    write_data(tmp_path / "words.data", bench.waves())
+    assert run_main(monkeypatch, tmp_path) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "errors = 1"
+
+
+@pytest.mark.parametrize("delay, errors", [(4.85, 0), (4.95, 2)])
+def test_words_are_sampled_just_before_the_next_edge(tmp_path, monkeypatch, capsys,
+                                                     delay, errors):
+    # The last read (0100 after 0001) moves q0 and q2.
+    bench = words_bench()
+    last = len(bench.cycles) - 1
+    bench.q_delay[(last, 0)] = delay
+    bench.q_delay[(last, 2)] = delay
+    write_data(tmp_path / "words.data", bench.waves())
+    assert run_main(monkeypatch, tmp_path) == 0
+    assert capsys.readouterr().out.splitlines()[0] == f"errors = {errors}"
+
+
+def test_threshold_follows_the_supply(tmp_path, monkeypatch, capsys):
+    # A 0.6 V threshold moves every rising crossing 6.7 ps earlier, which
+    # shortens the bitline discharge seen at the smallest read's sense instant.
+    write_data(tmp_path / "words.data", words_bench().waves())
+    assert run_main(monkeypatch, tmp_path, vdd=1.2) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    shift = RAMP / 2 - RAMP * 0.6 / VDD
+    assert float(printed["t_access_ns"]) == pytest.approx(2.345, abs=1e-4)
+    assert float(printed["dv_sense_mv"]) == pytest.approx(
+        123.4 * (0.71 - shift) / 0.71, abs=1e-4)
+
+    assert run_main(monkeypatch, tmp_path, vdd=4.0) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "0 clock edges" in captured.err
+
+
+@pytest.mark.parametrize("quarter", [0, 3])
+def test_pattern_run(tmp_path, monkeypatch, capsys, quarter):
+    plan = schedule.pattern_schedule(quarter)
+    bench = Bench(plan.cycles, period=schedule.PERIOD_NS["pattern"])
+    write_data(tmp_path / "pattern.data", bench.waves())
+    assert run_main(monkeypatch, tmp_path, "pattern", quarter=quarter) == 0
+    assert capsys.readouterr().out.splitlines() == ["errors = 0"]
+
+    other = schedule.pattern_schedule(quarter ^ 2)
+    assert run_main(monkeypatch, tmp_path, "pattern", quarter=quarter ^ 2) == 0
+    errors = int(capsys.readouterr().out.split("=")[1])
+    assert errors == 4 * len(other.reads())
+
+
+@pytest.mark.parametrize("quarter", ["", "4", "1.5", "two"])
+def test_pattern_needs_a_quarter(tmp_path, monkeypatch, capsys, quarter):
+    monkeypatch.delenv("SIGNOFF_QUARTER", raising=False)
+    assert run_main(monkeypatch, tmp_path, "pattern",
+                    quarter=quarter if quarter else None) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_QUARTER" in captured.err
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def reference_lines(tmp_path_factory):
+    path = tmp_path_factory.mktemp("reference") / "words.data"
+    write_data(path, words_bench().waves())
+    return path.read_text().splitlines()
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("empty", "empty"),
+    ("blank", "empty"),
+    ("header only", "fewer than two"),
+    ("wrong header", "header"),
+    ("missing column", "missing se"),
+    ("garbled", "not numeric"),
+    ("short row", "fields"),
+    ("nan", "nan"),
+    ("backwards", "time decreases"),
+    ("truncated", "shorter"),
+    ("binary", "cannot read"),
+])
+def test_damaged_files_fail(tmp_path, monkeypatch, capsys, reference_lines, damage, message):
+    lines = list(reference_lines)
+    header, rows = lines[0], lines[1:]
+    path = tmp_path / "words.data"
+    if damage == "empty":
+        path.write_text("")
+    elif damage == "blank":
+        path.write_text("\n \n")
+    elif damage == "header only":
+        path.write_text(header + "\n")
+    elif damage == "wrong header":
+        path.write_text("\n".join([header.replace("blb3", "blb4")] + rows))
+    elif damage == "missing column":
+        keep = [index for index, name in enumerate(header.split()) if name != "se"]
+        trimmed = [" ".join(line.split()[index] for index in keep) for line in lines]
+        path.write_text("\n".join(trimmed))
+    elif damage == "garbled":
+        rows[500] = rows[500].replace("e", "x", 3)
+        path.write_text("\n".join([header] + rows))
+    elif damage == "short row":
+        rows[700] = " ".join(rows[700].split()[:-1])
+        path.write_text("\n".join([header] + rows))
+    elif damage == "nan":
+        fields = rows[900].split()
+        fields[5] = "nan"
+        rows[900] = " ".join(fields)
+        path.write_text("\n".join([header] + rows))
+    elif damage == "backwards":
+        rows[1000], rows[1001] = rows[1001], rows[1000]
+        path.write_text("\n".join([header] + rows))
+    elif damage == "truncated":
+        path.write_text("\n".join([header] + rows[: len(rows) * 9 // 10]))
+    elif damage == "binary":
+        path.write_bytes(b"\xff\xfe\x00" * 100)
+
+    assert run_main(monkeypatch, tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    assert run_main(monkeypatch, tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not found" in captured.err
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_missing_environment_fails(tmp_path, monkeypatch, capsys, variable):
+    write_data(tmp_path / "words.data", words_bench().waves())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv(variable)
+    assert readout.main(["words"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert variable in captured.err
+
+
+def test_unknown_bench_fails(capsys):
+    assert readout.main(["trim"]) == 1
+    assert "usage" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# ngspice output format
+# ------------------------------------------------------------------------------
+def test_ngspice_wrdata_file_is_read():
+    # Every twentieth row of a stand-in macro run cut to 12 cycles.
+    waves = readout.load_waveforms(CASES / "stub_words.data")
+    assert set(waves) == set(schedule.VECTORS)
+    assert waves["time"][0] == 0.0
+    assert waves["time"][-1] == pytest.approx(75.0, abs=0.05)
+    edges, _, period = readout.clock_edges(waves, 12, LEVEL)
+    assert period == pytest.approx(PERIOD, abs=0.01)
+    with pytest.raises(readout.ReadoutError, match="shorter"):
+        readout.figures("words", 0, waves, VDD)
