@@ -316,11 +316,11 @@ def test_deck_clock_and_stop():
     rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)] - 0.1
     count = len(schedule.words_schedule().cycles)
     assert list(rises) == pytest.approx(10.0 + 5.0 * np.arange(count + 1))
-    assert f"tran 20p {10 + 5 * (count + 1)}n 0 20p" in deck.splitlines()
+    assert f"tran 100p {10 + 5 * (count + 1)}n 0 100p" in deck.splitlines()
 
 
 def test_cycle_limit_shortens_the_deck():
     deck = gen_benches.words_deck(cycles=6)
-    assert "tran 20p 45n 0 20p" in deck.splitlines()
+    assert "tran 100p 45n 0 100p" in deck.splitlines()
     times, _ = source_points(deck, "cen", 0)
     assert times.max() < 45
