@@ -76,15 +76,15 @@ XNskd   skd_y     skew_in   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * Reads end the wordlines at the detector. Writes hold them for the delay
 * chain, so a weak cell still flips at trim code 0.
 * write extension
-XPdl1   dl1       det       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
+XPdl1   dl1       det       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage, about 90 ps
 XNdl1   dl1       det       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPdl2   dl2       dl1       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XPdl2   dl2       dl1       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNdl2   dl2       dl1       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPdl3   dl3       dl2       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XPdl3   dl3       dl2       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNdl3   dl3       dl2       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPdl4   dl4       dl3       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XPdl4   dl4       dl3       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNdl4   dl4       dl3       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPdl5   det_dly_b dl4       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XPdl5   det_dly_b dl4       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNdl5   det_dly_b dl4       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XNholda hold      we        hold_s    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static in reads, 2x for the stack
 XNholdb hold_s    det_dly_b vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
@@ -134,10 +134,10 @@ XNweb   we        wen_r     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * Opens at rclk, after the registers have settled, and closes at cki, after
 * the wordlines have fallen.
 Xwindow rclk window cki vss vss vdd vdd window sky130_fd_sc_hd__o21a_1
-XNwena  we_en_b   window    wen_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the write selects
-XNwenb  wen_s     we        vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPwena  we_en_b   window    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched rise
-XPwenb  we_en_b   we        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XNwena  we_en_b   window    wen_s     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the write selects
+XNwenb  wen_s     we        vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPwena  we_en_b   window    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched rise
+XPwenb  we_en_b   we        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal to the device above
 XPwdrv  we_en     we_en_b   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four write drivers, about 40 fF
 XNwdrv  we_en     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
 
@@ -154,39 +154,39 @@ XNgs0a  rsel_b0   ra1_b     gs0_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 a
 XNgs0b  gs0_s     ra0_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgs0a  rsel_b0   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as nfet
 XPgs0b  rsel_b0   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgw0a  wsel0     we_en_b   gw0_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the stack
-XPgw0b  gw0_s     rsel_b0   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
-XNgw0a  wsel0     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight write-mux gates
-XNgw0b  wsel0     rsel_b0   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw0a  wsel0     we_en_b   gw0_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x for the stack
+XPgw0b  gw0_s     rsel_b0   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
+XNgw0a  wsel0     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight write-mux gates
+XNgw0b  wsel0     rsel_b0   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 
 * group 1
 XNgs1a  rsel_b1   ra1_b     gs1_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XNgs1b  gs1_s     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgs1a  rsel_b1   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XPgs1b  rsel_b1   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgw1a  wsel1     we_en_b   gw1_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
-XPgw1b  gw1_s     rsel_b1   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
-XNgw1a  wsel1     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
-XNgw1b  wsel1     rsel_b1   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw1a  wsel1     we_en_b   gw1_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in group 0
+XPgw1b  gw1_s     rsel_b1   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
+XNgw1a  wsel1     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
+XNgw1b  wsel1     rsel_b1   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 
 * group 2
 XNgs2a  rsel_b2   ra1       gs2_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XNgs2b  gs2_s     ra0_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgs2a  rsel_b2   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XPgs2b  rsel_b2   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgw2a  wsel2     we_en_b   gw2_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
-XPgw2b  gw2_s     rsel_b2   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
-XNgw2a  wsel2     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
-XNgw2b  wsel2     rsel_b2   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw2a  wsel2     we_en_b   gw2_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in group 0
+XPgw2b  gw2_s     rsel_b2   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
+XNgw2a  wsel2     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
+XNgw2b  wsel2     rsel_b2   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 
 * group 3
 XNgs3a  rsel_b3   ra1       gs3_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XNgs3b  gs3_s     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgs3a  rsel_b3   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XPgs3b  rsel_b3   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgw3a  wsel3     we_en_b   gw3_s     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
-XPgw3b  gw3_s     rsel_b3   vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
-XNgw3a  wsel3     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
-XNgw3b  wsel3     rsel_b3   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XPgw3a  wsel3     we_en_b   gw3_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in group 0
+XPgw3b  gw3_s     rsel_b3   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
+XNgw3a  wsel3     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
+XNgw3b  wsel3     rsel_b3   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 
 .ends control

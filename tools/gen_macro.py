@@ -32,7 +32,9 @@ SELECT_FF = 5.0           # each column select across 4 slices
 ROW_CLOCK_FF = 5.0        # row clock to the decoder
 DATA_LINE_FF = 2.0        # write data lines and sense inputs of one slice
 
-# Bitcells with their bitlines at vdd pad the row clock to a wordline's load.
+# Bitcells pad the row clock to a wordline's load. Their bitlines, and those of
+# the dummy row, are left open: tied to vdd they would draw read current every
+# cycle.
 ROW_CLOCK_PAD_CELLS = 6
 DUMMY_ROW_CELLS = 8
 
@@ -113,7 +115,7 @@ def top_netlist():
     k = 0
     for s in range(BITS):
         for _ in range(per_slice):
-            lines.append(f"Xdummy{k} vdd vdd dwl_{s} vdd vss bitcell")
+            lines.append(f"Xdummy{k} dummy_bl{k} dummy_blb{k} dwl_{s} vdd vss bitcell")
             k += 1
         lines.append(f"Cdwl_{s} dwl_{s} vss {WORDLINE_SEG_FF}f")
         nxt = f"dwl_{s + 1}" if s + 1 < BITS else "dwl_far"
@@ -135,7 +137,7 @@ def top_netlist():
     lines.append("Xskew skew_in wl_en rclk vdd vss wl_driver")
     lines.append(f"Crclk rclk vss {ROW_CLOCK_FF}f")
     for k in range(ROW_CLOCK_PAD_CELLS):
-        lines.append(f"Xpad{k} vdd vdd rclk vdd vss bitcell")
+        lines.append(f"Xpad{k} pad_bl{k} pad_blb{k} rclk vdd vss bitcell")
     lines.append("")
 
     section("Column slices")

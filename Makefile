@@ -1,0 +1,64 @@
+# ==============================================================================
+# Makefile -- build, main job and tests of poise_sram
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup build main test pytest signoff clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+# The EDA tools and the kit come with the machine and are only checked here.
+
+setup:
+	@for tool in ngspice xschem $(SIGNOFF); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+# The bitcell is netlisted from its schematic. The top-level netlists and the
+# memory decks are written again from their generators, and the tests check
+# that the committed copies are current.
+
+build: build/xschem/bitcell.spice
+	$(PYTHON) tools/gen_macro.py build/generated
+	$(PYTHON) tools/gen_benches.py --out build/generated/benches
+
+build/xschem/bitcell.spice: cells/bitcell.sch cells/bitcell.sym tools/netlist_bitcell.sh
+	bash tools/netlist_bitcell.sh
+
+# ------------------------------------------------------------------------------
+# Main job: one write and read of every row at typical
+# ------------------------------------------------------------------------------
+
+main: setup build
+	$(SIGNOFF) sim signoff/sram.toml words --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+test: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

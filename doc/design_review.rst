@@ -1,0 +1,126 @@
+.. ==============================================================================
+.. design_review.rst -- review findings of the plan and their coverage
+.. ==============================================================================
+
+================================
+poise_sram design review record
+================================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before any circuit was drawn. Each finding below names its
+failing case, its severity, the fix carried into the design and the project's
+own bench or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A dummy bitline matched to a bitline gives a sense-enable span of only
+       1.2 to 1.4 between codes 3 and 0 at typical.
+     - high
+     - The dummy bitline carries 36 held-off cells besides its replica cells,
+       and the codes select 10, 6, 3 or 1 conducting cells.
+     - ``benches/trim.sp``, rows se_span and se_monotonic
+   * - R2
+     - Without a matched lag on the rows, the detector and sense-enable delay
+       alone swing the bitline to ground before sense-enable.
+     - high
+     - The row clock comes from a skew stage (detector copy and wl_driver copy
+       into a wordline's load), so only the replica sets the window.
+     - ``benches/words.sp``, rows dv_sense and goal dv_spread; the model row
+       is not built yet
+   * - R3
+     - Precharge restarting ahead of sense-enable erases the differential, and
+       a restored dummy bitline could drop sense-enable early.
+     - medium
+     - Precharge restarts only when cki falls, which needs the reset, which
+       needs sense-enable at the far end. Sense-enable falls only after the
+       dummy bitline has been precharged again.
+     - ``benches/words.sp`` at every corner, sf_hot included
+   * - R4
+     - Wordlines held through the reset path swing the bitlines to ground and
+       push the read energy past 2.0 pJ.
+     - high
+     - The detector ends the wordlines at the wl_driver enable inputs.
+     - ``benches/energy.sp``, row read_energy (not met, see the pending list)
+   * - R5
+     - Input latches reopening at reset let a new address fire a second row.
+     - medium
+     - Every input is captured by a positive-edge register, and the skew stage
+       covers the registers' clock-to-output.
+     - ``benches/words.sp`` changes every input 0.2 ns after the clock edge
+   * - R6
+     - An idle cycle, or power-up with the dummy bitline low, stops the macro
+       for good.
+     - high
+     - Every cycle runs the dummy loop. The cycle flip-flop has an asynchronous
+       reset driven by a level.
+     - ``benches/words.sp`` idle cycles; the power-up bench is not built yet
+   * - R7
+     - The words bench could not time access, and dV had no defined instant.
+     - medium
+     - Alternating data toggles every q bit on the timed reads, the first read
+       is not timed, and dV is read at sense-enable's half-supply crossing.
+     - ``benches/readout.py`` and ``tests/test_readout.py``
+   * - R8
+     - A pair sized as one device rises to 17 mV of offset when drawn as
+       narrow fingers.
+     - medium
+     - The latch pair is two 2 um fingers a side, repeated instances.
+     - ``benches/offset.sp``, row sa_offset (schematic so far)
+   * - R9
+     - No planned fault could move a model figure, and fault runs exceeded
+       their budget.
+     - medium
+     - Four faults aimed at model_error, se_monotonic, se_span and the logic
+       bench.
+     - not built yet, see the pending list
+   * - R10
+     - The simulation budget rested on a guess of points per cycle.
+     - medium
+     - The first typical runs were timed and recorded.
+     - ``doc/design_notes.rst``, section 3
+
+2. Cases from the second review
+===============================
+
+Three further cases were found by reading the plan. Each was checked against
+the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Case
+     - Handling
+     - Covered by
+   * - 1
+     - A read directly after a write could see write drivers enabled by the
+       previous cycle's registered data and column group, and overwrite the
+       old group's word in the new row.
+     - The write window opens at the row clock, after the registers settle,
+       and gates both the data-line drivers and the write selects.
+     - ``benches/words.sp``: the first read directly follows the last write,
+       and the disturbed word (5, 3) is read later
+   * - 2
+     - A decoder that ignores a5, a4, a3 and a1, or swapped data bits, passed
+       both memory benches, since the words written repeated two values.
+     - The words bench also writes the row number into one group of every row
+       and one-hot words into row 0.
+     - ``tests/test_schedule.py`` runs the schedule on behavioural memories
+       with those faults; ``benches/words.sp``
+   * - 3
+     - The write pulse is as short as the read pulse, and weak cells at code 0
+       were never written with mismatch.
+     - In write cycles the wordline kill waits for a five-stage delay, and the
+       reset waits for the kill.
+     - The 40-sample write bench at code 0 is not built yet (pending list)
