@@ -46,8 +46,8 @@ XNckd    ckd       cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 
 * precharge buffer, low while idle
 XPpr1   pre_n     cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 12 um output stage
 XNpr1   pre_n     cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
-XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 90 fF of precharge gates and wire
-XNpr2   pre_b     pre_n     vss       vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet
+XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 70 fF of precharge gates and wire
+XNpr2   pre_b     pre_n     vss       vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the pfet
 
 * ------------------------------------------------------------------------------
 * Detector and its copy in the skew stage

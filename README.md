@@ -1,0 +1,96 @@
+<!-- ========================================================================== -->
+<!-- README.md -- poise-sense SRAM macro overview                               -->
+<!-- ========================================================================== -->
+
+# poise-sense
+
+poise-sense is a 256-bit synchronous SRAM macro for SKY130 (poise_sram), built
+for data buffers beside a processor or DSP core. It stores 64 words of 4 bits in
+16 rows by 16 columns of 6T cells with a 4:1 column mux. A rising clock starts a
+self-timed cycle. Sense-enable comes from a replica bitline with matched timing:
+a dummy wordline, driven by a copy of the wordline driver and loaded by a dummy
+row, turns on replica cells in a dummy column, and a 2-bit trim sets how many
+of them discharge the dummy bitline. Sense-enable and the row clock are driven
+by further copies of the wordline driver, so the bitline differential at
+sense-enable is set by the replica alone.
+
+## 1. Block diagram
+
+```
+            clk cen wen a5..a0 d3..d0                trim1 trim0
+                     |                                    |
+        +------------v-------------+   dwl   +------------v------------+
+        | control                  |-------->| dummy row  -> replica   |
+        |  input registers         |         |              column     |
+        |  cycle flip-flop -> cki  |<--------|  dummy bitline (dbl)    |
+        |  detector, kill, reset   |   dbl   +-------------------------+
+        +--+---------+---------+---+
+           | det     | skew    | cki, wl_en
+     +-----v----+ +--v------+ +v-------------+       +--------------------+
+     | wl_driver| |wl_driver| | row_decoder  | wl    | 16 x 16 bitcells   |
+     | (se)     | | (rclk)  |-> + 16 wl_dr. |------>| 4 column slices    |
+     +-----+----+ +---------+ +--------------+       +---------+----------+
+           | se                                                |
+           +-----> precharge, col_mux, sense_amp, write_driver, dout_latch
+                                                               |
+                                                           q3..q0
+```
+
+## 2. Ports
+
+The macro's ports are listed below. All inputs are captured by positive-edge
+registers.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | Rising edge starts a cycle |
+| cen | in | Chip enable, active low; high makes the cycle idle |
+| wen | in | Write enable, active low |
+| a5..a0 | in | Word address: a5..a2 row, a1..a0 column group |
+| d3..d0 | in | Write data |
+| q3..q0 | out | Read data, held until the next read |
+| trim1, trim0 | in | Replica code, 0 earliest sense-enable, 3 latest; static |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## 3. Results
+
+Each figure below is from the schematic (no layout is drawn yet) and names the
+bench and corner of the run that produced it. Corner tt is 1.8 V and 27 C.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Bits read wrong, checkerboard and inverse | 0 | 0 | pattern, tt, quarters 0 to 3 |
+| Bits read wrong, words from power-up | 0 | 0 | words, tt |
+| Read access, clock to data | 4.5 ns at the slow corner | 1.14 ns | words, tt |
+| Bitline differential at sense-enable, smallest read | 100 mV min | 373 mV | words, tt |
+@@TRIM@@
+@@ENERGY@@
+| Read static noise margin, lowest of 40 samples | 100 mV min | 280 mV | snm, sf_hot, 40 samples |
+| Sense-amplifier offset sigma, 40 samples | 15 mV max | 10.5 mV | offset, tt, 40 samples |
+| Bits read wrong after each forced control state | 0 | 0 | powerup, tt |
+
+Rows not met, and parts not built yet, are listed in `signoff/pending`.
+
+## 4. Use
+
+The project needs the sign-off tool `signoff`, installed on the machine, along
+with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make main` | Installs the Python packages, netlists the bitcell, and writes and reads one word in every row of the macro at typical, printing the figures (about 20 minutes on one core) |
+| `make test` | Installs, builds, runs the Python tests and then `signoff run` on every configuration in `signoff/`, as CI does |
+
+## 5. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | Leaf cells, one a file: the bitcell schematic (xschem) and hand-written SPICE for the rest |
+| macro/ | Column slice and top level, written by `tools/gen_macro.py`, with estimated wire loads |
+| benches/ | ngspice testbenches and their Python read-out |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the read-out, the schedules and the generated netlists |
+| doc/ | Design review record and design notes |
