@@ -153,7 +153,7 @@ def top_netlist():
 
 def main(root):
     out = pathlib.Path(root) / "macro"
-    out.mkdir(exist_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
     (out / "slice.sp").write_text("\n".join(slice_netlist()))
     (out / "poise_sram.sp").write_text("\n".join(top_netlist()))
 
