@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build main test pytest signoff clean
+.PHONY: all setup build main test pytest signoff plots clean
 
 all: build
 
@@ -59,6 +59,16 @@ signoff: build
 test: setup
 	$(MAKE) pytest
 	$(MAKE) signoff
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, from the words run that make main or make test left
+# ------------------------------------------------------------------------------
+
+WORDS_TT := $(firstword $(wildcard build/signoff/sram/spec/words/tt build/signoff/sram.sim.words/spec/words/tt))
+
+plots:
+	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make main first" >&2; exit 1; }
+	$(PYTHON) tools/plot_read.py $(WORDS_TT) doc/plots/read_tt.png
 
 clean:
 	rm -rf build

@@ -56,11 +56,119 @@ The dummy row and the bitcells that pad the row clock had their bitlines tied
 to vdd, so each turned-on cell drew its read current for the whole pulse. Their
 bitlines are now left open.
 
-2. Misses still open
-====================
+2. Read energy
+==============
 
-Read energy at typical is far above the 2.0 pJ limit. The bitlines swing well
-past the differential that is sensed, because the wordline falls one kill gate
-and one driver after sense-enable while the amplifier's inner nodes still lag.
-The registers, the wide kill gate and the precharge driver add to it. The
-figure and its run are on the pending list.
+Read energy at typical is far above the 2.0 pJ limit, and the row stays on the
+pending list. The attempts so far are listed below, each from the energy bench
+at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Attempt
+     - Change
+     - Read energy
+   * - 0
+     - First cut, with the replica fix of 1.2 not yet in
+     - 4.46 pJ
+   * - 1
+     - Bitlines of the dummy row and the row-clock pad cells left open
+       (together with the read-window changes of 1.3)
+     - 3.77 pJ
+   * - 2
+     - Precharge devices 0.64 um and equalizer 0.42 um, precharge driver
+       5.0/2.5 um
+     - 3.64 pJ
+
+A run of the energy bench with each block on a supply of its own (a copy of
+the top level kept outside the project) split the 3.64 pJ of attempt 2 as
+follows: column slices 1.07 pJ, input and cycle registers 0.34 pJ, precharge
+driver 0.23 pJ, kill gate and its copy's load 0.25 pJ, the rest of the
+control 0.51 pJ, replica column and its precharge 0.40 pJ, row decoder
+0.23 pJ, sense-enable driver 0.19 pJ, dummy wordline and dummy row 0.16 pJ,
+skew stage 0.13 pJ and wordline drivers 0.13 pJ.
+
+The bitlines swing 0.8 to 1.5 V at typical, well past the sensed differential,
+because the wordline falls one kill gate and one driver after the detector
+while the amplifier's inner nodes still lag the bitline (1.3). The dummy
+bitline discharges almost to ground every cycle. Closing the row needs a
+shorter window with a faster-tracking amplifier input, and leaner control
+drivers.
+
+3. Simulation time
+==================
+
+The first typical runs of the memory benches, with ngspice's default sparse
+solver, are recorded below. The machine ran up to eight simulations at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - Clock periods
+     - Accepted points
+     - Points per cycle
+     - Wall time
+   * - words, tt
+     - 82 of 5 ns
+     - 7,243
+     - 88
+     - 17.5 min
+   * - pattern, tt, one quarter
+     - 72 of 4 ns
+     - 5,828
+     - 81
+     - about 20 min
+
+The plan assumed 250 points per cycle at 34 ms each, about 9 s per cycle. The
+macro takes far fewer points (88) but each costs about 145 ms, so a cycle takes
+about 13 s. The default solver was the cause: the same short words deck took
+2 min 18 s with it and 1 min 18 s with KLU, with the same waveforms, so every
+bench now runs with KLU. A step limit of 10 ps, tried first, forced about 640
+points per cycle and was dropped for 100 ps, which gave the same crossings
+within a few picoseconds.
+
+With KLU, one whole `signoff run` of the configuration on a fresh clone took
+17 minutes on eight cores, within 30 minutes. The core time of each bench in
+that run is listed below. At about 95 core-minutes in all, a two-core machine
+should take about 50 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Plan
+   * - words
+     - 5 corners
+     - 46.8
+     - 30
+   * - pattern
+     - 4 quarters at tt
+     - 32.2
+     - 40
+   * - trim
+     - 5 corners
+     - 3.6
+     - 6
+   * - energy
+     - tt
+     - 1.6
+     - 2
+   * - powerup
+     - 3 corners
+     - 7.8
+     - none
+   * - snm
+     - 200 samples
+     - 1.0
+     - 10
+   * - offset
+     - 120 samples
+     - 2.2
+     - 20

@@ -54,21 +54,49 @@ registers.
 
 ## 3. Results
 
-Each figure below is from the schematic (no layout is drawn yet) and names the
-bench and corner of the run that produced it. Corner tt is 1.8 V and 27 C.
+Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
+clone, on the schematic (no layout is drawn yet), at trim code 1. The corners
+are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ff_hot (1.98 V, 125 C), sf_hot (1.62 V, 125 C) and fs_cold (1.62 V, -40 C).
 
-| Figure | Limit | Result | Run |
+The specification's rows are summarised first.
+
+| Row | Limit | Result | Bench and corner |
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse | 0 | 0 | pattern, tt, quarters 0 to 3 |
-| Bits read wrong, words from power-up | 0 | 0 | words, tt |
-| Read access, clock to data | 4.5 ns at the slow corner | 1.14 ns | words, tt |
-| Bitline differential at sense-enable, smallest read | 100 mV min | 373 mV | words, tt |
-@@TRIM@@
-@@ENERGY@@
-| Read static noise margin, lowest of 40 samples | 100 mV min | 280 mV | snm, sf_hot, 40 samples |
-| Sense-amplifier offset sigma, 40 samples | 15 mV max | 10.5 mV | offset, tt, 40 samples |
-| Bits read wrong after each forced control state | 0 | 0 | powerup, tt |
+| Bits read wrong, one word in every row from power-up | 0 | 0 | words, every corner |
+| Read access, clock to data | 4.5 ns max | 1.77 ns | words, ss_cold |
+| Bitline differential at sense-enable, smallest read | 100 mV min | 231 mV | words, ff_hot |
+| Largest over smallest differential across corners | 2.0 max | 1.65 | words, ss_cold over ff_hot |
+| Sense-enable delay monotonic over the codes | monotonic | monotonic | trim, every corner |
+| Sense-enable delay, code 3 over code 0 | 1.6 min | 2.03 | trim, tt |
+| Read energy per access | 2.0 pJ max | 3.64 pJ (not met) | energy, tt |
+| Sense-amplifier offset sigma, 40 samples | 15 mV max | 10.5 mV | offset, ff_hot |
+| Read static noise margin, lowest of 40 samples | 100 mV min | 280 mV | snm, sf_hot |
+| Read access at typical (stretch) | 3.0 ns max | 1.14 ns | words, tt |
+| Bits read wrong after each forced control state | 0 | 0 | powerup, tt, ss_cold, ff_hot |
 
+The words bench gives the read path at each corner as follows.
+
+| Corner | Access (ns) | Smallest differential (mV) |
+|---|---|---|
+| tt | 1.14 | 369 |
+| ss_cold | 1.77 | 381 |
+| ff_hot | 0.87 | 231 |
+| sf_hot | 1.38 | 291 |
+| fs_cold | 1.42 | 336 |
+
+The trim bench at tt gives the sense-enable delay from cki at each code.
+
+| Code | Conducting replica cells | Delay (ps) |
+|---|---|---|
+| 0 | 10 | 527 |
+| 1 | 6 | 579 |
+| 2 | 3 | 696 |
+| 3 | 1 | 1071 |
+
+A timed read of the words bench at tt is shown in `doc/plots/read_tt.png`, drawn
+from that run by `make plots` (`tools/plot_read.py`).
 Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## 4. Use
