@@ -194,12 +194,13 @@ def sense_margins(cycles, waves, edges, following, level):
     for index, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
-        instant = first_crossing(time, waves["se"], level, edges[index], following[index])
-        if instant is None:
-            raise ReadoutError(
-                f"cycle {index}: se does not rise through {level:.3f} V between the "
-                f"clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
         for bit in range(schedule.BITS):
+            sense = f"se{bit}"
+            instant = first_crossing(time, waves[sense], level, edges[index], following[index])
+            if instant is None:
+                raise ReadoutError(
+                    f"cycle {index}: {sense} does not rise through {level:.3f} V between "
+                    f"the clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
             true = np.interp(instant, time, waves[f"bl{bit}"])
             complement = np.interp(instant, time, waves[f"blb{bit}"])
             difference = true - complement

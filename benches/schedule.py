@@ -12,7 +12,7 @@ INPUT_DELAY_NS = 0.2
 PERIOD_NS = {"words": 5.0, "pattern": 4.0}
 DATA_FILE = {"words": "words.data", "pattern": "pattern.data"}
 
-VECTORS = ("time", "clk", "q0", "q1", "q2", "q3", "se",
+VECTORS = ("time", "clk", "q0", "q1", "q2", "q3", "se0", "se1", "se2", "se3",
            "bl0", "blb0", "bl1", "blb1", "bl2", "blb2", "bl3", "blb3")
 
 # ------------------------------------------------------------------------------

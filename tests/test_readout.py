@@ -98,7 +98,8 @@ class Bench:
                 falling = complement if high else true
                 falling.move(edge, edge + 2 * delay, VDD - 2 * abs(margin))
                 falling.ramp(release, VDD)
-        waves["se"] = sense.sample(time)
+        for bit in range(len(lines)):
+            waves[f"se{bit}"] = sense.sample(time)
         for bit, (true, complement) in enumerate(lines):
             waves[f"bl{bit}"] = true.sample(time)
             waves[f"blb{bit}"] = complement.sample(time)
@@ -257,7 +258,7 @@ def test_smallest_and_largest_margin(small_read, large_read):
 def test_margin_fails_without_sense_enable():
     bench = Bench(SMALL)
     bench.no_se = {5}
-    with pytest.raises(readout.ReadoutError, match="cycle 5: se"):
+    with pytest.raises(readout.ReadoutError, match="cycle 5: se0"):
         bench.margins()
 
 
@@ -399,7 +400,7 @@ def reference_lines(tmp_path_factory):
     ("blank", "empty"),
     ("header only", "fewer than two"),
     ("wrong header", "header"),
-    ("missing column", "missing se"),
+    ("missing column", "missing se2"),
     ("garbled", "not numeric"),
     ("short row", "fields"),
     ("nan", "nan"),
@@ -420,7 +421,7 @@ def test_damaged_files_fail(tmp_path, monkeypatch, capsys, reference_lines, dama
     elif damage == "wrong header":
         path.write_text("\n".join([header.replace("blb3", "blb4")] + rows))
     elif damage == "missing column":
-        keep = [index for index, name in enumerate(header.split()) if name != "se"]
+        keep = [index for index, name in enumerate(header.split()) if name != "se2"]
         trimmed = [" ".join(line.split()[index] for index in keep) for line in lines]
         path.write_text("\n".join(trimmed))
     elif damage == "garbled":
@@ -476,7 +477,7 @@ def test_unknown_bench_fails(capsys):
 # ngspice output format
 # ------------------------------------------------------------------------------
 def test_ngspice_wrdata_file_is_read():
-    # Every twentieth row of a stand-in macro run cut to 12 cycles.
+    # Every third row of a words run of the macro at tt, cut to 12 cycles.
     waves = readout.load_waveforms(CASES / "stub_words.data")
     assert set(waves) == set(schedule.VECTORS)
     assert waves["time"][0] == 0.0

@@ -40,7 +40,7 @@ def main(argv):
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
 
     axes[0].plot(time[window], waves["clk"][window], label="clk")
-    axes[0].plot(time[window], waves["se"][window], label="se (far end)")
+    axes[0].plot(time[window], waves["se0"][window], label="se at bit 0")
     axes[0].plot(time[window], waves["q0"][window], label="q0")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="center right", fontsize=8)

@@ -109,7 +109,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make main` | Installs the Python packages, netlists the bitcell, and writes and reads one word in every row of the macro at typical, printing the figures (about 20 minutes on one core) |
+| `make main` | Installs the Python packages, netlists the bitcell, and writes and reads one word in every row of the macro at typical, printing the figures (about 10 minutes on one core) |
 | `make test` | Installs, builds, runs the Python tests and then `signoff run` on every configuration in `signoff/`, as CI does |
 
 ## 5. Layout of the repository
