@@ -78,8 +78,11 @@ meas tran q1_last find v(q1) at=74.5n
 
 let energy_pj = -charge * supply * 1e12 / 8
 let reads_ok = (q0_last gt supply / 2) and (q1_last lt supply / 2)
+if reads_ok eq 0
+  echo "Error: the last read returned the wrong word, so the energy is not of a read"
+  quit 1
+end
 echo "read_energy_pj = $&energy_pj"
-echo "reads_ok = $&reads_ok"
 .endc
 
 .end

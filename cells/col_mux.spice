@@ -17,7 +17,7 @@ XMR3  sbl  rsel_b3 bl3  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58
 XMR3B sblb rsel_b3 blb3 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
 
 * write, NMOS passes the low level
-XMW0  wd  wsel0 bl0  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls 15 fF below the cell trip in about 60 ps
+XMW0  wd  wsel0 bl0  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls the bitline below the cell trip within the write pulse
 XMW0B wdb wsel0 blb0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to XMW0
 XMW1  wd  wsel1 bl1  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to XMW0
 XMW1B wdb wsel1 blb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to XMW0

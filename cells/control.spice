@@ -44,7 +44,7 @@ XPckd    ckd       cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 
 XNckd    ckd       cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 
 * precharge buffer, low while idle
-XPpr1   pre_n     cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 12 um output stage
+XPpr1   pre_n     cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 7.5 um output stage
 XNpr1   pre_n     cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 70 fF of precharge gates and wire
 XNpr2   pre_b     pre_n     vss       vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the pfet
@@ -76,7 +76,7 @@ XNskd   skd_y     skew_in   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * Reads end the wordlines at the detector. Writes hold them for the delay
 * chain, so a weak cell still flips at trim code 0.
 * write extension
-XPdl1   dl1       det       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage, about 90 ps
+XPdl1   dl1       det       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
 XNdl1   dl1       det       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XPdl2   dl2       dl1       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNdl2   dl2       dl1       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

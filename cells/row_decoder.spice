@@ -42,7 +42,7 @@ XPpc00 pclk0_b  rclk     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 XPpc01 pclk0_b  ce       vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 XPpc02 pclk0_b  a3_b     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 XPpc03 pclk0_b  a2_b     vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XPpc0i pclk0    pclk0_b  vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four row gates and wire within 40 ps
+XPpc0i pclk0    pclk0_b  vdd      vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four row gates and wire
 XNpc0i pclk0    pclk0_b  vss      vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the pfet
 
 * predecoded clock pc1
@@ -126,7 +126,7 @@ XNr0a  row0_b   pclk0    r0_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.
 XNr0b  r0_s     pl0      vss      vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPr0a  row0_b   pclk0    vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rise matched to the stack
 XPr0b  row0_b   pl0      vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
-XPr0i  row0     row0_b   vdd      vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one wl_driver input within 30 ps
+XPr0i  row0     row0_b   vdd      vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one wl_driver input
 XNr0i  row0     row0_b   vss      vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 
 * row 1

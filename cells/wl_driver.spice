@@ -11,7 +11,7 @@ XMP1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 XMP2 mid en  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ equal to XMP1
 
 * output stage
-XMP3 wl  mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 30 fF wordline, rise near 30 ps
+XMP3 wl  mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 30 fF wordline and wire
 XMN3 wl  mid vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fall matched to rise
 
 .ends wl_driver

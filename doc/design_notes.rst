@@ -38,9 +38,9 @@ and the pass gate and carry about 10 fF of latch, so they lag the bitline by
 about 40 ps. At sense-enable they held only 20 mV and the latch resolved on its
 own imbalance and on coupling. The pass gates were widened from 1.0 to 1.5 um,
 the read mux from 0.84 to 2.0 um, and the window was lengthened by moving trim
-code 1 from ten conducting replica cells to six. dV at the amplifier's input is
-now 450 to 570 mV at typical in the short debugging run, which costs read
-energy (section 2).
+code 1 from ten conducting replica cells to six. The smallest dV at the
+amplifier's input is now 367 mV at typical and 227 mV at ff_hot (words bench),
+which costs read energy (section 2).
 
 1.4 Write extension far too long
 --------------------------------

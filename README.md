@@ -66,8 +66,8 @@ The specification's rows are summarised first.
 | Bits read wrong, checkerboard and inverse | 0 | 0 | pattern, tt, quarters 0 to 3 |
 | Bits read wrong, one word in every row from power-up | 0 | 0 | words, every corner |
 | Read access, clock to data | 4.5 ns max | 1.77 ns | words, ss_cold |
-| Bitline differential at sense-enable, smallest read | 100 mV min | 231 mV | words, ff_hot |
-| Largest over smallest differential across corners | 2.0 max | 1.65 | words, ss_cold over ff_hot |
+| Bitline differential at sense-enable, smallest read | 100 mV min | 227 mV | words, ff_hot |
+| Largest over smallest differential across corners | 2.0 max | 1.67 | words, ss_cold over ff_hot |
 | Sense-enable delay monotonic over the codes | monotonic | monotonic | trim, every corner |
 | Sense-enable delay, code 3 over code 0 | 1.6 min | 2.03 | trim, tt |
 | Read energy per access | 2.0 pJ max | 3.64 pJ (not met) | energy, tt |
@@ -80,11 +80,11 @@ The words bench gives the read path at each corner as follows.
 
 | Corner | Access (ns) | Smallest differential (mV) |
 |---|---|---|
-| tt | 1.14 | 369 |
-| ss_cold | 1.77 | 381 |
-| ff_hot | 0.87 | 231 |
-| sf_hot | 1.38 | 291 |
-| fs_cold | 1.42 | 336 |
+| tt | 1.14 | 367 |
+| ss_cold | 1.77 | 379 |
+| ff_hot | 0.87 | 227 |
+| sf_hot | 1.38 | 288 |
+| fs_cold | 1.42 | 335 |
 
 The trim bench at tt gives the sense-enable delay from cki at each code.
 
