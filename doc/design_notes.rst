@@ -10,7 +10,9 @@ poise_sram design notes
 ===================
 
 Each failure below was seen in a simulation of the macro at typical (tt,
-1.8 V, 27 C) unless another corner is named.
+1.8 V, 27 C). Unless a project bench is named, the run was a nine-cycle copy of
+the words deck (two writes and four reads, with inner nodes saved) that was
+used while designing and is not kept in the project.
 
 1.1 Duplicate device names in the control
 -----------------------------------------
@@ -33,7 +35,7 @@ every corner.
 
 After the skew stage was retimed, reads at typical returned wrong bits although
 the differential at the sense amplifier's input had the right sign (about
-130 mV at sense-enable). The amplifier's inner nodes sit behind the read mux
+130 mV at sense-enable in the nine-cycle run). The amplifier's inner nodes sit behind the read mux
 and the pass gate and carry about 10 fF of latch, so they lag the bitline by
 about 40 ps. At sense-enable they held only 20 mV and the latch resolved on its
 own imbalance and on coupling. The pass gates were widened from 1.0 to 1.5 um,
@@ -46,8 +48,9 @@ which costs read energy (section 2).
 --------------------------------
 
 A delay chain of long-channel inverters (L = 0.5 um) stretched the write
-wordline by 1.1 ns at typical, which would overrun the 5 ns cycle at the slow
-corner. The chain is now five minimum inverters, about 450 ps at typical.
+wordline by 1.1 ns in the nine-cycle run, which would overrun the 5 ns cycle at
+the slow corner. The chain is now five minimum inverters, which held the write
+wordline about 450 ps past the detector in an earlier nine-cycle run.
 
 1.5 Load rows drew read current every cycle
 -------------------------------------------
@@ -55,6 +58,14 @@ corner. The chain is now five minimum inverters, about 450 ps at typical.
 The dummy row and the bitcells that pad the row clock had their bitlines tied
 to vdd, so each turned-on cell drew its read current for the whole pulse. Their
 bitlines are now left open.
+
+1.6 Known hazard, not yet a failure
+-----------------------------------
+
+The sense amplifier's losing output rose past half supply briefly for inputs
+under about 1 mV in its own bench at tt and ff_hot. The output latch is set
+and reset by those outputs, so such an input could upset q. Every read of the
+words bench has 227 mV or more, so it has not been seen in the macro.
 
 2. Read energy
 ==============
@@ -125,10 +136,11 @@ solver, are recorded below. The machine ran up to eight simulations at once.
 
 The plan assumed 250 points per cycle at 34 ms each, about 9 s per cycle. The
 macro takes far fewer points (88) but each costs about 145 ms, so a cycle takes
-about 13 s. The default solver was the cause: the same short words deck took
-2 min 18 s with it and 1 min 18 s with KLU, with the same waveforms, so every
-bench now runs with KLU. A step limit of 10 ps, tried first, forced about 640
-points per cycle and was dropped for 100 ps, which gave the same crossings
+about 13 s. Part of the cost was the default solver: the nine-cycle words
+deck took 2 min 18 s with it and 1 min 18 s with KLU and read the same data,
+so every bench now runs with KLU. A step limit of 10 ps, tried first, forced
+about 640 points per cycle. It was dropped for 100 ps after runs with 100 ps
+and 500 ps limits gave the same clock-to-wordline and sense-enable times
 within a few picoseconds.
 
 With KLU, one whole `signoff run` of the configuration on a fresh clone took
