@@ -55,7 +55,8 @@ registers.
 ## 3. Results
 
 Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
-clone, on the schematic (no layout is drawn yet), at trim code 1. The corners
+clone, on the schematic (no layout is drawn yet), at trim code 1 unless a code is
+named. The corners
 are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.98 V, 125 C), sf_hot (1.62 V, 125 C) and fs_cold (1.62 V, -40 C).
 
