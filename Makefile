@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build main test pytest signoff plots clean
+.PHONY: all setup build layout main test pytest signoff plots clean
 
 all: build
 
@@ -33,6 +33,24 @@ setup:
 build: build/xschem/bitcell.spice
 	$(PYTHON) tools/gen_macro.py build/generated
 	$(PYTHON) tools/gen_benches.py --out build/generated/benches
+
+# ------------------------------------------------------------------------------
+# Layout of the timing core
+# ------------------------------------------------------------------------------
+# Each script in layout/ draws one cell in Magic and writes its .mag files
+# into build/layout. The replica column places bitcells, so it comes second.
+
+LAYOUT_CELLS := bitcell replica_column wl_driver sense_amp
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+build/layout/replica_column.mag: build/layout/bitcell.mag
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
 build/xschem/bitcell.spice: cells/bitcell.sch cells/bitcell.sym tools/netlist_bitcell.sh
 	bash tools/netlist_bitcell.sh
