@@ -2,8 +2,9 @@
 # Makefile -- build, main job and tests of poise_sram
 # ==============================================================================
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -15,23 +16,28 @@ all: build
 # Set-up
 # ------------------------------------------------------------------------------
 # The EDA tools and the kit come with the machine and are only checked here.
+# Python packages go into a virtual environment, since the system's python3
+# may refuse pip.
 
-setup:
-	@for tool in ngspice xschem $(SIGNOFF); do \
+setup: $(VENV)/installed
+	@for tool in ngspice xschem magic $(SIGNOFF); do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A" >&2; exit 1; }
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-# The bitcell is netlisted from its schematic. The top-level netlists and the
-# memory decks are written again from their generators, and the tests check
+# The bitcell is netlisted from its schematic. The memory decks are written
+# again from their generator, and the tests check
 # that the committed copies are current.
 
 build: build/xschem/bitcell.spice
-	$(PYTHON) tools/gen_macro.py build/generated
 	$(PYTHON) tools/gen_benches.py --out build/generated/benches
 
 # ------------------------------------------------------------------------------

@@ -1,28 +1,46 @@
 # ==============================================================================
-# test_macro.py -- generated top-level netlists are current and sound
+# test_macro.py -- hand-written macro netlists are sound
 # ==============================================================================
 
 import re
 from pathlib import Path
 
-import gen_macro
-
 ROOT = Path(__file__).resolve().parent.parent
+ROWS = 16
 
 
-def test_committed_netlists_are_current(tmp_path):
-    gen_macro.main(tmp_path)
-    for name in ("slice.sp", "poise_sram.sp"):
-        assert (tmp_path / "macro" / name).read_text() == (ROOT / "macro" / name).read_text(), name
+def instances(path, cell):
+    text = (ROOT / "macro" / path).read_text().replace("\n+", " ")
+    return [line.split() for line in text.splitlines()
+            if line[:1] in ("X", "x") and line.split()[-1] == cell]
 
 
-def test_every_bitcell_instance_is_placed_once():
-    slice_text = (ROOT / "macro" / "slice.sp").read_text()
-    cells = re.findall(r"^Xcell(\d+)_(\d+) bl(\d) blb(\d) wl(\d+) ", slice_text, re.M)
-    assert len(cells) == 64
-    assert {(int(r), int(c)) for r, c, *_ in cells} == {(r, c) for r in range(16) for c in range(4)}
-    for row, column, bl, blb, wl in cells:
-        assert bl == blb == column and wl == row
+def test_column_places_one_bitcell_on_each_wordline():
+    cells = instances("column.sp", "bitcell")
+    assert len(cells) == ROWS
+    assert sorted(cell[3] for cell in cells) == sorted(f"wl{row}" for row in range(ROWS))
+    for cell in cells:
+        assert cell[1:3] == ["bl", "blb"] and cell[4:6] == ["vdd", "vss"]
+
+
+def test_slice_has_four_columns_on_their_own_bitlines():
+    columns = instances("slice.sp", "column")
+    assert len(columns) == 4
+    for index, column in enumerate(columns):
+        assert column[1:3] == [f"bl{index}", f"blb{index}"]
+        assert column[3:3 + ROWS] == [f"wl{row}" for row in range(ROWS)]
+
+
+def test_top_drives_every_wordline_once_and_each_slice_its_own_segment():
+    rows = instances("poise_sram.sp", "wordline")
+    drivers = {row[1]: row[3:7] for row in rows}
+    for row in range(ROWS):
+        assert drivers[f"row{row}"] == [f"wl{row}_{segment}" for segment in range(4)]
+    slices = instances("poise_sram.sp", "slice")
+    assert len(slices) == 4
+    for index, slice_ in enumerate(slices):
+        assert slice_[1:1 + ROWS] == [f"wl{row}_{index}" for row in range(ROWS)]
+        assert slice_[-6] == f"dq{index}" and slice_[-4] == f"q{index}"
 
 
 def test_no_multiplier_on_own_subcircuits():

@@ -118,7 +118,7 @@ Two commands do all the set-up on a fresh machine:
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells, one a file: the bitcell schematic (xschem) and hand-written SPICE for the rest |
-| macro/ | Column slice and top level, written by `tools/gen_macro.py`, with estimated wire loads |
+| macro/ | Hand-written column, slice, wordline, array edge and top level, with estimated wire loads |
 | benches/ | ngspice testbenches and their Python read-out |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the read-out, the schedules and the generated netlists |
