@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build layout main test pytest signoff plots clean
+.PHONY: all setup build layout main test pytest signoff energy-split plots clean
 
 all: build
 
@@ -83,6 +83,14 @@ signoff: build
 test: setup
 	$(MAKE) pytest
 	$(MAKE) signoff
+
+# ------------------------------------------------------------------------------
+# Read energy by block, outside CI
+# ------------------------------------------------------------------------------
+
+energy-split: setup build
+	$(PYTHON) tools/split_energy.py build/split
+	$(SIGNOFF) sim build/split/split.toml energy_split --corner tt
 
 # ------------------------------------------------------------------------------
 # Datasheet plots, from the words run that make main or make test left
