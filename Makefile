@@ -66,7 +66,7 @@ build/xschem/bitcell.spice: cells/bitcell.sch cells/bitcell.sym tools/netlist_bi
 # ------------------------------------------------------------------------------
 
 main: setup build
-	$(SIGNOFF) sim signoff/sram.toml words --corner tt
+	$(SIGNOFF) sim benches/main.toml quick --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests

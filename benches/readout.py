@@ -25,12 +25,12 @@ class ReadoutError(Exception):
 # ------------------------------------------------------------------------------
 # Waveform file
 # ------------------------------------------------------------------------------
-def expected_header():
+def expected_header(vectors=schedule.VECTORS):
     # wr_singlescale writes the scale as an extra first column.
-    return ["time"] + list(schedule.VECTORS)
+    return ["time"] + list(vectors)
 
 
-def load_waveforms(path):
+def load_waveforms(path, vectors=schedule.VECTORS):
     path = Path(path)
     if not path.is_file():
         raise ReadoutError(f"{path}: waveform file not found")
@@ -44,7 +44,7 @@ def load_waveforms(path):
     if not lines:
         raise ReadoutError(f"{path}: file is empty")
     header = lines[0][1].split()
-    expected = expected_header()
+    expected = expected_header(vectors)
     if header != expected:
         missing = [name for name in expected if name not in header]
         detail = f"missing {', '.join(missing)}" if missing else f"found {' '.join(header)}"
@@ -75,7 +75,7 @@ def load_waveforms(path):
     if time[-1] <= time[0]:
         raise ReadoutError(f"{path}: time does not advance")
 
-    waves = {name: data[:, column + 1] for column, name in enumerate(schedule.VECTORS)}
+    waves = {name: data[:, column + 1] for column, name in enumerate(vectors)}
     waves["time"] = time * 1e9
     return waves
 
@@ -212,6 +212,27 @@ def sense_margins(cycles, waves, edges, following, level):
     return margins
 
 
+def wordline_levels(cycles, waves, wordlines, edges, following, level):
+    """Highest wordline at the near (slice 0) and far (slice 3) end when that
+    slice's sense-enable crosses level, for every read."""
+    levels = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        for end, sense in ((0, "se0"), (3, f"se{schedule.BITS - 1}")):
+            instant = first_crossing(waves["time"], waves[sense], level,
+                                     edges[index], following[index])
+            if instant is None:
+                raise ReadoutError(
+                    f"cycle {index}: {sense} does not rise through {level:.3f} V between "
+                    f"the clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
+            levels[(index, end)] = float(np.interp(instant, wordlines["time"],
+                                                   wordlines[f"wl{end}"]))
+    if not levels:
+        raise ReadoutError("the schedule has no read")
+    return levels
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -228,7 +249,7 @@ def environment_number(name):
     return value
 
 
-def figures(bench, quarter, waves, vdd):
+def figures(bench, quarter, waves, vdd, wordlines=None):
     plan = schedule.build(bench, quarter)
     cycles = plan.cycles
     level = vdd / 2
@@ -237,12 +258,19 @@ def figures(bench, quarter, waves, vdd):
     words = sample_words(waves, edges + period - SAMPLE_BEFORE_EDGE_NS, level)
     results = {"errors": count_errors(cycles, words)}
 
-    if bench == "words":
+    if bench == "quick":
+        for number, index in enumerate(plan.reads()):
+            results[f"read{number}_word"] = words[index]
+    if bench in ("words", "quick"):
         access = access_times(cycles, waves, edges, following, level)
         margins = sense_margins(cycles, waves, edges, following, level)
         results["t_access_ns"] = max(access.values())
         results["dv_sense_mv"] = min(margins.values()) * 1e3
         results["dv_largest_read_mv"] = max(margins.values()) * 1e3
+        if wordlines is None:
+            raise ReadoutError("the words bench needs its wordline waveforms")
+        levels = wordline_levels(cycles, waves, wordlines, edges, following, level)
+        results["wl_at_se_pct"] = 100 * min(levels.values()) / vdd
     return results
 
 
@@ -274,7 +302,11 @@ def main(argv=None):
             quarter = int(value)
 
         waves = load_waveforms(Path(folder) / schedule.DATA_FILE[bench])
-        results = figures(bench, quarter, waves, vdd)
+        wordlines = None
+        if bench in ("words", "quick"):
+            wordlines = load_waveforms(Path(folder) / schedule.WORDLINE_FILE,
+                                       schedule.WORDLINE_VECTORS)
+        results = figures(bench, quarter, waves, vdd, wordlines)
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -9,8 +9,10 @@ from dataclasses import dataclass
 # ------------------------------------------------------------------------------
 FIRST_EDGE_NS = 10.0
 INPUT_DELAY_NS = 0.2
-PERIOD_NS = {"words": 5.0, "pattern": 4.0}
-DATA_FILE = {"words": "words.data", "pattern": "pattern.data"}
+PERIOD_NS = {"words": 5.0, "pattern": 4.0, "quick": 5.0}
+DATA_FILE = {"words": "words.data", "pattern": "pattern.data", "quick": "quick.data"}
+WORDLINE_FILE = "wordlines.data"
+WORDLINE_VECTORS = ("time", "wl0", "wl3")
 
 VECTORS = ("time", "clk", "q0", "q1", "q2", "q3", "se0", "se1", "se2", "se3",
            "bl0", "blb0", "bl1", "blb1", "bl2", "blb2", "bl3", "blb3")
@@ -124,6 +126,21 @@ def words_schedule():
 
 
 # ------------------------------------------------------------------------------
+# Quick bench, a few words in three rows and groups
+# ------------------------------------------------------------------------------
+QUICK_WORDS = ((0, 0, 0b1010), (5, 1, 0b0101), (10, 2, 0b1010))
+
+
+def quick_schedule():
+    writes = [write(row, group, value) for row, group, value in QUICK_WORDS]
+    reads = [read(row, group, value) for row, group, value in QUICK_WORDS]
+    reads.append(reads[1])
+    accesses = writes + reads
+    opening = [idle(accesses[0]), idle(accesses[0])]
+    return Schedule("quick", tuple(opening + accesses), opening[0])
+
+
+# ------------------------------------------------------------------------------
 # Pattern bench
 # ------------------------------------------------------------------------------
 def checkerboard(row, group, invert):
@@ -154,4 +171,6 @@ def build(name, quarter=0):
         return words_schedule()
     if name == "pattern":
         return pattern_schedule(quarter)
+    if name == "quick":
+        return quick_schedule()
     raise ValueError(f"unknown bench {name!r}")

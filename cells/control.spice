@@ -4,7 +4,8 @@
 
 .subckt control clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0
 + dbl se_far rclk
-+ cki cki_b pre_b det skew_in wl_en ce rd ra5 ra4 ra3 ra2
++ cki cki_b pre_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
++ ce rd ra5 ra4 ra3 ra2
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 we_en
 + dq3 dq2 dq1 dq0 vdd vss
 
@@ -20,10 +21,19 @@ Xreg_a3   clk a3   vss vss vdd vdd ra3    sky130_fd_sc_hd__dfxtp_1
 Xreg_a2   clk a2   vss vss vdd vdd ra2    sky130_fd_sc_hd__dfxtp_1
 Xreg_a1   clk a1   vss vss vdd vdd ra1    sky130_fd_sc_hd__dfxtp_1
 Xreg_a0   clk a0   vss vss vdd vdd ra0    sky130_fd_sc_hd__dfxtp_1
-Xreg_d3   clk d3   vss vss vdd vdd dq3    sky130_fd_sc_hd__dfxtp_1
-Xreg_d2   clk d2   vss vss vdd vdd dq2    sky130_fd_sc_hd__dfxtp_1
-Xreg_d1   clk d1   vss vss vdd vdd dq1    sky130_fd_sc_hd__dfxtp_1
-Xreg_d0   clk d0   vss vss vdd vdd dq0    sky130_fd_sc_hd__dfxtp_1
+
+* data registers, clocked on writes only
+* The gate samples cen and wen at the pins while clk is low, so a read
+* cycle never clocks the four data registers.
+XPwrq1  wrq_s     cen       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+XPwrq2  wr_req    wen       wrq_s     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XNwrq1  wr_req    cen       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNwrq2  wr_req    wen       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xdgate  clk wr_req vss vss vdd vdd dclk sky130_fd_sc_hd__dlclkp_1
+Xreg_d3   dclk d3  vss vss vdd vdd dq3    sky130_fd_sc_hd__dfxtp_1
+Xreg_d2   dclk d2  vss vss vdd vdd dq2    sky130_fd_sc_hd__dfxtp_1
+Xreg_d1   dclk d1  vss vss vdd vdd dq1    sky130_fd_sc_hd__dfxtp_1
+Xreg_d0   dclk d0  vss vss vdd vdd dq0    sky130_fd_sc_hd__dfxtp_1
 
 * ------------------------------------------------------------------------------
 * Cycle clock
@@ -62,10 +72,10 @@ XPskw   skew_in   ckd       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 a
 XNskw   skew_in   ckd       vss       vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ equal to the detector
 
 * copy loads
-XNskla  skl_y     skew_in   skl_s     vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ kill gate input
-XNsklb  skl_s     vss       vss       vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the device above
-XPskla  skl_y     skew_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ kill gate input
-XPsklb  skl_y     vss       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal to the device above
+XNskla  skl_y     skew_in   skl_s     vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ four group kills and the edge kill
+XNsklb  skl_s     vss       vss       vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ equal to the device above
+XPskla  skl_y     skew_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four group kills and the edge kill
+XPsklb  skl_y     vss       vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal to the device above
 XPskd   skd_y     skew_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay chain input
 XNskd   skd_y     skew_in   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -91,11 +101,28 @@ XNholdb hold_s    det_dly_b vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 XPholda hold      we        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XPholdb hold      det_dly_b vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the device above
 
+* group selects, static through the cycle
+XPa3    ra3_b     ra3       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XNa3    ra3_b     ra3       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XPa2    ra2_b     ra2       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XNa2    ra2_b     ra2       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+Xsel0 ce ra3_b ra2_b sel0 vdd vss group_select
+Xsel1 ce ra3_b ra2   sel1 vdd vss group_select
+Xsel2 ce ra3   ra2_b sel2 vdd vss group_select
+Xsel3 ce ra3   ra2   sel3 vdd vss group_select
+
 * kill, at the wl_driver inputs
-XNkilla wl_en     det       kill_s    vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 18 driver inputs and wire, det on top
-XNkillb kill_s    hold      vss       vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the device above
-XPkilla wl_en     det       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rise restores the drivers next cycle
-XPkillb wl_en     hold      vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal to the device above
+* Only the selected group of four drivers is killed, so the kill nets stay
+* small. The edge net kills the dummy wordline and the skew stage every
+* cycle, idle ones included.
+Xkill0 det hold sel0 wl_en0 vdd vss group_kill
+Xkill1 det hold sel1 wl_en1 vdd vss group_kill
+Xkill2 det hold sel2 wl_en2 vdd vss group_kill
+Xkill3 det hold sel3 wl_en3 vdd vss group_kill
+XNkea   wl_en_edge det       kille_s   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two driver inputs and the reset, det on top
+XNkeb   kille_s   hold      vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPkea   wl_en_edge det       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise restores the drivers next cycle
+XPkeb   wl_en_edge hold      vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 
 * ------------------------------------------------------------------------------
 * Reset
@@ -103,8 +130,8 @@ XPkillb wl_en     hold      vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 a
 
 * The reset waits for the wordlines to be killed and for sense-enable at the
 * far end, and holds while the dummy bitline stays low.
-XPkld   killed    wl_en     vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load
-XNkld   killed    wl_en     vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPkld   killed    wl_en_edge vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load
+XNkld   killed    wl_en_edge vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XNrsta  rst_b     killed    rst_s     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one flip-flop reset pin
 XNrstb  rst_s     se_far    vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
 XPrsta  rst_b     killed    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast release
@@ -190,3 +217,27 @@ XNgw3a  wsel3     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 a
 XNgw3b  wsel3     rsel_b3   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 
 .ends control
+
+* ==============================================================================
+* Gates of the control
+* ==============================================================================
+
+.subckt group_select ce a b sel vdd vss
+XP1 sel_b ce  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XP2 sel_b a   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XP3 sel_b b   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XN1 sel_b ce  n1    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XN2 n1    a   n2    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XN3 n2    b   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XP4 sel   sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XN4 sel   sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+.ends group_select
+
+.subckt group_kill det hold sel wl_en vdd vss
+XN1 wl_en det  n1  vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four driver inputs and wire, det on top
+XN2 n1    hold n2  vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal to the device above
+XN3 n2    sel  vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal to the device above
+XP1 wl_en det  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise restores the drivers next cycle
+XP2 wl_en hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+XP3 wl_en sel  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
+.ends group_kill

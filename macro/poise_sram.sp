@@ -15,7 +15,8 @@
 
 Xcontrol clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0
 + dbl se_far rclk
-+ cki cki_b pre_b det skew_in wl_en ce rd ra5 ra4 ra3 ra2
++ cki cki_b pre_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
++ ce rd ra5 ra4 ra3 ra2
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 we_en
 + dq3 dq2 dq1 dq0 vdd vss control
 Xdecoder rclk cki ce ra5 ra4 ra3 ra2
@@ -39,28 +40,34 @@ Cwsel3 wsel3   vss 5.0f
 * Wordlines
 * ------------------------------------------------------------------------------
 
-Xrow0  row0  wl_en wl0_0  wl0_1  wl0_2  wl0_3  vdd vss wordline
-Xrow1  row1  wl_en wl1_0  wl1_1  wl1_2  wl1_3  vdd vss wordline
-Xrow2  row2  wl_en wl2_0  wl2_1  wl2_2  wl2_3  vdd vss wordline
-Xrow3  row3  wl_en wl3_0  wl3_1  wl3_2  wl3_3  vdd vss wordline
-Xrow4  row4  wl_en wl4_0  wl4_1  wl4_2  wl4_3  vdd vss wordline
-Xrow5  row5  wl_en wl5_0  wl5_1  wl5_2  wl5_3  vdd vss wordline
-Xrow6  row6  wl_en wl6_0  wl6_1  wl6_2  wl6_3  vdd vss wordline
-Xrow7  row7  wl_en wl7_0  wl7_1  wl7_2  wl7_3  vdd vss wordline
-Xrow8  row8  wl_en wl8_0  wl8_1  wl8_2  wl8_3  vdd vss wordline
-Xrow9  row9  wl_en wl9_0  wl9_1  wl9_2  wl9_3  vdd vss wordline
-Xrow10 row10 wl_en wl10_0 wl10_1 wl10_2 wl10_3 vdd vss wordline
-Xrow11 row11 wl_en wl11_0 wl11_1 wl11_2 wl11_3 vdd vss wordline
-Xrow12 row12 wl_en wl12_0 wl12_1 wl12_2 wl12_3 vdd vss wordline
-Xrow13 row13 wl_en wl13_0 wl13_1 wl13_2 wl13_3 vdd vss wordline
-Xrow14 row14 wl_en wl14_0 wl14_1 wl14_2 wl14_3 vdd vss wordline
-Xrow15 row15 wl_en wl15_0 wl15_1 wl15_2 wl15_3 vdd vss wordline
+* kill nets, four drivers each along the decoder
+Cwl_en0 wl_en0 vss 6.0f
+Cwl_en1 wl_en1 vss 6.0f
+Cwl_en2 wl_en2 vss 6.0f
+Cwl_en3 wl_en3 vss 6.0f
+
+Xrow0  row0  wl_en0 wl0_0  wl0_1  wl0_2  wl0_3  vdd vss wordline
+Xrow1  row1  wl_en1 wl1_0  wl1_1  wl1_2  wl1_3  vdd vss wordline
+Xrow2  row2  wl_en2 wl2_0  wl2_1  wl2_2  wl2_3  vdd vss wordline
+Xrow3  row3  wl_en3 wl3_0  wl3_1  wl3_2  wl3_3  vdd vss wordline
+Xrow4  row4  wl_en0 wl4_0  wl4_1  wl4_2  wl4_3  vdd vss wordline
+Xrow5  row5  wl_en1 wl5_0  wl5_1  wl5_2  wl5_3  vdd vss wordline
+Xrow6  row6  wl_en2 wl6_0  wl6_1  wl6_2  wl6_3  vdd vss wordline
+Xrow7  row7  wl_en3 wl7_0  wl7_1  wl7_2  wl7_3  vdd vss wordline
+Xrow8  row8  wl_en0 wl8_0  wl8_1  wl8_2  wl8_3  vdd vss wordline
+Xrow9  row9  wl_en1 wl9_0  wl9_1  wl9_2  wl9_3  vdd vss wordline
+Xrow10 row10 wl_en2 wl10_0 wl10_1 wl10_2 wl10_3 vdd vss wordline
+Xrow11 row11 wl_en3 wl11_0 wl11_1 wl11_2 wl11_3 vdd vss wordline
+Xrow12 row12 wl_en0 wl12_0 wl12_1 wl12_2 wl12_3 vdd vss wordline
+Xrow13 row13 wl_en1 wl13_0 wl13_1 wl13_2 wl13_3 vdd vss wordline
+Xrow14 row14 wl_en2 wl14_0 wl14_1 wl14_2 wl14_3 vdd vss wordline
+Xrow15 row15 wl_en3 wl15_0 wl15_1 wl15_2 wl15_3 vdd vss wordline
 
 * ------------------------------------------------------------------------------
 * Dummy wordline and array edge
 * ------------------------------------------------------------------------------
 
-Xdummy_row drow wl_en dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline
+Xdummy_row drow wl_en_edge dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline
 Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_b vdd vss array_edge
 
 * ------------------------------------------------------------------------------
@@ -73,7 +80,7 @@ Xsense_enable det vdd se_0 se_1 se_2 se_far vdd vss wordline
 * Row-clock skew stage, a copy of the sense-enable driver
 * ------------------------------------------------------------------------------
 
-Xskew skew_in wl_en rclk vdd vss wl_driver
+Xskew skew_in wl_en_edge rclk vdd vss wl_driver
 
 * decoder input and bitcell gates for a wordline's load
 Crclk rclk vss 5.0f

@@ -51,6 +51,7 @@ class Bench:
         self.stuck_q = set()
         self.no_se = set()
         self.q_words = {}
+        self.wl_fall = {}
 
     def waves(self):
         stop = self.edges[-1] + self.period
@@ -100,6 +101,18 @@ class Bench:
                 falling.ramp(release, VDD)
         for bit in range(len(lines)):
             waves[f"se{bit}"] = sense.sample(time)
+
+        # The wordline ramp is centred wl_fall after the sense instant, 60 ps
+        # by default, so it is still at the rail when sense-enable crosses.
+        for end in (0, 3):
+            wordline = Trace(0.0)
+            for index, cycle in enumerate(self.cycles):
+                if cycle.kind != "read":
+                    continue
+                sense_instant = self.edges[index] + self.se_delay.get(index, 0.8)
+                wordline.ramp(self.edges[index] + 0.3, VDD)
+                wordline.ramp(sense_instant + self.wl_fall.get((index, end), 0.06), 0.0)
+            waves[f"wl{end}"] = wordline.sample(time)
         for bit, (true, complement) in enumerate(lines):
             waves[f"bl{bit}"] = true.sample(time)
             waves[f"blb{bit}"] = complement.sample(time)
@@ -120,11 +133,16 @@ class Bench:
         return readout.sense_margins(self.cycles, waves, edges, following, LEVEL)
 
 
-def write_data(path, waves):
+def write_data(path, waves, vectors=schedule.VECTORS):
     columns = [waves["time"] * 1e-9] + [
-        waves[name] if name != "time" else waves["time"] * 1e-9 for name in schedule.VECTORS]
-    header = " ".join(readout.expected_header())
+        waves[name] if name != "time" else waves["time"] * 1e-9 for name in vectors]
+    header = " ".join(readout.expected_header(vectors))
     np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=header, comments="")
+
+
+def write_words(folder, waves):
+    write_data(folder / "words.data", waves)
+    write_data(folder / schedule.WORDLINE_FILE, waves, schedule.WORDLINE_VECTORS)
 
 
 # Cycles 2, 4 and 5 are timed reads. Cycle 1 is the first read and cycle 6
@@ -312,21 +330,45 @@ def run_main(monkeypatch, folder, bench="words", vdd=VDD, quarter=None):
 
 
 def test_words_run(tmp_path, monkeypatch, capsys):
-    write_data(tmp_path / "words.data", words_bench().waves())
+    write_words(tmp_path, words_bench().waves())
     assert run_main(monkeypatch, tmp_path) == 0
     assert capsys.readouterr().out.splitlines() == [
         "errors = 0",
         "t_access_ns = 2.3450",
         "dv_sense_mv = 123.4000",
         "dv_largest_read_mv = 432.1000",
+        "wl_at_se_pct = 100.0000",
     ]
+
+
+@pytest.mark.parametrize("end", [0, 3])
+@pytest.mark.parametrize("early, late", [(0.01, 0.03), (0.03, 0.01)])
+def test_wordline_level_is_the_lowest_at_sense_enable(tmp_path, monkeypatch, capsys,
+                                                      end, early, late):
+    # A ramp centred 10 ps after the sense instant has fallen a quarter of
+    # its 40 ps by then (75 %), one centred 30 ps after is still at the rail.
+    bench = words_bench()
+    reads = schedule.build("words", 0).reads()
+    bench.wl_fall[(reads[3], end)] = early
+    bench.wl_fall[(reads[9], end)] = late
+    write_words(tmp_path, bench.waves())
+    assert run_main(monkeypatch, tmp_path) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "wl_at_se_pct = 75.0000"
+
+
+def test_words_run_needs_the_wordline_file(tmp_path, monkeypatch, capsys):
+    write_data(tmp_path / "words.data", words_bench().waves())
+    assert run_main(monkeypatch, tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "wordlines.data" in captured.err
 
 
 def test_words_run_counts_errors(tmp_path, monkeypatch, capsys):
     bench = words_bench()
     last = bench.cycles[-2]
     bench.q_words = {len(bench.cycles) - 2: last.expect ^ 0b0100}
-    write_data(tmp_path / "words.data", bench.waves())
+    write_words(tmp_path, bench.waves())
     assert run_main(monkeypatch, tmp_path) == 0
     assert capsys.readouterr().out.splitlines()[0] == "errors = 1"
 
@@ -339,7 +381,7 @@ def test_words_are_sampled_just_before_the_next_edge(tmp_path, monkeypatch, caps
     last = len(bench.cycles) - 1
     bench.q_delay[(last, 0)] = delay
     bench.q_delay[(last, 2)] = delay
-    write_data(tmp_path / "words.data", bench.waves())
+    write_words(tmp_path, bench.waves())
     assert run_main(monkeypatch, tmp_path) == 0
     assert capsys.readouterr().out.splitlines()[0] == f"errors = {errors}"
 
@@ -347,7 +389,7 @@ def test_words_are_sampled_just_before_the_next_edge(tmp_path, monkeypatch, caps
 def test_threshold_follows_the_supply(tmp_path, monkeypatch, capsys):
     # A 0.6 V threshold moves every rising crossing 6.7 ps earlier, which
     # shortens the bitline discharge seen at the smallest read's sense instant.
-    write_data(tmp_path / "words.data", words_bench().waves())
+    write_words(tmp_path, words_bench().waves())
     assert run_main(monkeypatch, tmp_path, vdd=1.2) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     shift = RAMP / 2 - RAMP * 0.6 / VDD
@@ -411,6 +453,8 @@ def reference_lines(tmp_path_factory):
 def test_damaged_files_fail(tmp_path, monkeypatch, capsys, reference_lines, damage, message):
     lines = list(reference_lines)
     header, rows = lines[0], lines[1:]
+    write_data(tmp_path / schedule.WORDLINE_FILE, words_bench().waves(),
+               schedule.WORDLINE_VECTORS)
     path = tmp_path / "words.data"
     if damage == "empty":
         path.write_text("")

@@ -269,6 +269,19 @@ def source_points(deck, pin, quarter):
 def test_committed_decks_are_current():
     assert (ROOT / "benches" / "words.sp").read_text() == gen_benches.words_deck()
     assert (ROOT / "benches" / "pattern.sp").read_text() == gen_benches.pattern_deck()
+    assert (ROOT / "benches" / "quick.sp").read_text() == gen_benches.quick_deck()
+
+
+def test_quick_schedule_reads_back_what_it_wrote():
+    plan = schedule.build("quick")
+    written = {(cycle.row, cycle.group): cycle.data
+               for cycle in plan.cycles if cycle.kind == "write"}
+    reads = [plan.cycles[index] for index in plan.reads()]
+    assert len(written) == 3 and len(reads) == 4
+    assert {(cycle.row, cycle.group) for cycle in reads} == set(written)
+    for cycle in reads:
+        assert cycle.expect == written[(cycle.row, cycle.group)]
+    assert reads[2].expect ^ reads[3].expect == schedule.WORD_MASK
 
 
 def test_decks_use_the_parameters():

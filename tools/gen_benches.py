@@ -47,6 +47,7 @@ LOAD          = "10f"
 MAX_STEP      = "100p"
 TRIM          = {"trim1": 0, "trim0": 1}
 LINE_WIDTH    = 88
+WORDLINE_ENDS = (0, 3)
 
 MACRO_PORTS = ("clk", "cen", "wen", "a5", "a4", "a3", "a2", "a1", "a0",
                "d3", "d2", "d1", "d0", "trim1", "trim0",
@@ -54,6 +55,7 @@ MACRO_PORTS = ("clk", "cen", "wen", "a5", "a4", "a3", "a2", "a1", "a0",
 
 TITLES = {
     "words":   "poise_sram words testbench",
+    "quick":   "poise_sram quick read and write testbench",
     "pattern": "poise_sram checkerboard pattern testbench",
 }
 
@@ -200,7 +202,11 @@ def deck(name, schedules, period, cycles=None):
     lines += [""]
 
     lines += rule("Analysis")
-    lines += wrap(".save", [f"v({node})" for node in PROBES.values()]) + [""]
+    saved = [f"v({node})" for node in PROBES.values()]
+    if name in ("words", "quick"):
+        saved += [f"v(xsram.wl{row}_{end})" for end in WORDLINE_ENDS
+                  for row in range(schedule.ROWS)]
+    lines += wrap(".save", saved) + [""]
     lines += [".control",
               "set num_threads=1",
               f"tran {MAX_STEP} {ns(stop)} 0 {MAX_STEP}",
@@ -211,8 +217,17 @@ def deck(name, schedules, period, cycles=None):
     for vector, node in PROBES.items():
         if vector != node:
             lines.append(f'let {vector} = v("{node}")')
-    lines += [f"wrdata {data_file} {' '.join(schedule.VECTORS)}",
-              ".endc",
+    lines += [f"wrdata {data_file} {' '.join(schedule.VECTORS)}"]
+    if name in ("words", "quick"):
+        # highest wordline at the near and far slice, for the level at sense-enable
+        for end in WORDLINE_ENDS:
+            vector = f"wl{end}"
+            lines.append(f'let {vector} = v("xsram.wl0_{end}")')
+            for row in range(1, schedule.ROWS):
+                node = f'v("xsram.wl{row}_{end}")'
+                lines.append(f"let {vector} = {vector} + ({node} - {vector}) * ({node} gt {vector})")
+        lines.append(f"wrdata {schedule.WORDLINE_FILE} {' '.join(schedule.WORDLINE_VECTORS)}")
+    lines += [".endc",
               "",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -220,6 +235,10 @@ def deck(name, schedules, period, cycles=None):
 
 def words_deck(period=schedule.PERIOD_NS["words"], cycles=None):
     return deck("words", [schedule.words_schedule()], period, cycles)
+
+
+def quick_deck(period=schedule.PERIOD_NS["quick"], cycles=None):
+    return deck("quick", [schedule.quick_schedule()], period, cycles)
 
 
 def pattern_deck(period=schedule.PERIOD_NS["pattern"], cycles=None):
@@ -233,7 +252,7 @@ def pattern_deck(period=schedule.PERIOD_NS["pattern"], cycles=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the memory testbench decks.")
     parser.add_argument("--out", type=Path, default=ROOT / "benches",
-                        help="folder for words.sp and pattern.sp")
+                        help="folder for words.sp, quick.sp and pattern.sp")
     parser.add_argument("--words-period", type=float, default=schedule.PERIOD_NS["words"],
                         help="clock period of the words bench, ns")
     parser.add_argument("--pattern-period", type=float, default=schedule.PERIOD_NS["pattern"],
@@ -244,6 +263,7 @@ def main(argv=None):
 
     args.out.mkdir(parents=True, exist_ok=True)
     decks = {"words": words_deck(args.words_period, args.cycles),
+             "quick": quick_deck(args.words_period, args.cycles),
              "pattern": pattern_deck(args.pattern_period, args.cycles)}
     for name, text in decks.items():
         path = args.out / f"{name}.sp"
