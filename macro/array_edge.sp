@@ -24,14 +24,11 @@ Xdummy7 dummy_bl7 dummy_blb7 dwl3 vdd vss bitcell
 * Replica column
 * ------------------------------------------------------------------------------
 
-* riser up the replica column
-Rriser dwl3 dwl_far 20
-Criser dwl_far vss 6.4f
-
-Xreplica dwl_far dbl trim1 trim0 vdd vss replica_column
+* The riser and the folded dummy bitline are drawn in the replica column.
+Xreplica dwl3 dbl trim1 trim0 vdd vss replica_column
 Xpre dbl dbl pre_b vdd precharge
 
-* folded columns and the route to the detector
-Cdbl dbl vss 24.0f
+* route to the detector
+Cdbl dbl vss 4.0f
 
 .ends array_edge

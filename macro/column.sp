@@ -24,8 +24,8 @@ Xcell15 bl blb wl15 vdd vss bitcell
 
 Xpre bl blb pre_b vdd precharge
 
-* bitline wire, 16 cells of about 2 um on metal 2
-Cbl  bl  vss 6.4f
-Cblb blb vss 6.4f
+* bitline from the last cell to the precharge, the rest is in the cells
+Cbl  bl  vss 0.5f
+Cblb blb vss 0.5f
 
 .ends column

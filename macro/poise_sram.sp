@@ -67,14 +67,16 @@ Xrow15 row15 wl_en3 wl15_0 wl15_1 wl15_2 wl15_3 vdd vss wordline
 * Dummy wordline and array edge
 * ------------------------------------------------------------------------------
 
-Xdummy_row drow wl_en_edge dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline
+* eight cells short of a row
+Xdummy_row drow wl_en_edge dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline cseg=1.7f
 Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_b vdd vss array_edge
 
 * ------------------------------------------------------------------------------
 * Sense-enable, a wordline's driver and wire
 * ------------------------------------------------------------------------------
 
-Xsense_enable det vdd se_0 se_1 se_2 se_far vdd vss wordline
+* sixteen cells of wordline wire
+Xsense_enable det vdd se_0 se_1 se_2 se_far vdd vss wordline cseg=3.4f
 
 * ------------------------------------------------------------------------------
 * Row-clock skew stage, a copy of the sense-enable driver
