@@ -33,11 +33,11 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-# The bitcell is netlisted from its schematic. The memory decks are written
-# again from their generator, and the tests check
+# The bitcell is netlisted from its schematic and the timing core drawn. The
+# memory decks are written again from their generator, and the tests check
 # that the committed copies are current.
 
-build: build/xschem/bitcell.spice
+build: build/xschem/bitcell.spice layout
 	$(PYTHON) tools/gen_benches.py --out build/generated/benches
 
 # ------------------------------------------------------------------------------
