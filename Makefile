@@ -98,9 +98,16 @@ energy-split: setup build
 
 WORDS_TT := $(firstword $(wildcard build/signoff/sram/spec/words/tt build/signoff/sram.sim.words/spec/words/tt))
 
+# The layout pictures need the klayout module of the machine's python3.
+
 plots:
-	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make main first" >&2; exit 1; }
+	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make test first" >&2; exit 1; }
 	$(PYTHON) tools/plot_read.py $(WORDS_TT) doc/plots/read_tt.png
+	$(SIGNOFF) extract signoff/timing_core.toml $(LAYOUT_CELLS)
+	python3 tools/plot_layout.py bitcell        doc/plots/layout_bitcell.png
+	python3 tools/plot_layout.py replica_column doc/plots/layout_replica_column.png 260
+	python3 tools/plot_layout.py wl_driver      doc/plots/layout_wl_driver.png
+	python3 tools/plot_layout.py sense_amp      doc/plots/layout_sense_amp.png
 
 clean:
 	rm -rf build

@@ -124,3 +124,97 @@ the design as built.
      - In write cycles the wordline kill waits for a five-stage delay, and the
        reset waits for the kill.
      - The 40-sample write bench at code 0 is not built yet (pending list)
+
+3. Findings of the review of the first macro
+============================================
+
+The first macro on transistors and the revised plan were read again, netlists
+and waveforms alike. Each finding below is listed with the handling in the
+design and the project's own bench, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Handling
+     - Covered by
+   * - R11
+     - Read energy was 3.64 pJ at tt against 2.0 pJ, with the wordline
+       falling about 70 ps after sense-enable.
+     - high
+     - Kill nets per predecoded group, data registers clocked on writes only,
+       code 1 moved to ten replica cells. The row is still missed (section 2
+       of the design notes).
+     - ``benches/energy.sp``, row read_energy (pending); ``make energy-split``
+   * - R12
+     - Set and reset of dout_latch could both assert for an amplifier input
+       near its own offset.
+     - medium
+     - The set pull-down of dout_latch ends on r0 and the reset pull-down on
+       r1, so neither asserts while the other output is high.
+     - ``benches/hazard.sp``, project row sa_hazard
+   * - R13
+     - The offset bench used ideal switches for precharge and a resistor for
+       the mux.
+     - medium
+     - The amplifier is driven through the real col_mux and precharge leaves.
+     - ``benches/offset.sp``, rows sa_offset and sa_offset_extracted
+   * - R14
+     - The macro netlists were written by a generator.
+     - low
+     - macro/ is hand-written: column, slice, wordline, array edge and top.
+     - ``tests/test_macro.py``
+   * - R15
+     - ``make setup`` failed where python3 refuses pip.
+     - medium
+     - Python packages go into a virtual environment under build/.
+     - ``.ci/run`` on a fresh clone
+   * - R16
+     - Writes at trim code 0 were untested under cell mismatch.
+     - medium
+     - Write-margin bench at code 0 with 40 samples at fs_cold and ss_cold.
+     - ``benches/write_margin.sp``, project row write_margin
+   * - R17
+     - The README's first command ran for ten minutes before printing.
+     - low
+     - ``make main`` runs a nine-cycle deck of three writes and four reads.
+     - ``benches/quick.sp``
+   * - R18
+     - The first energy budget sat below the parts' own floors.
+     - high
+     - Budget rebuilt from the floors and each attempt recorded with its
+       split.
+     - ``make energy-split``; design notes, section 2
+   * - R19
+     - A longer access device breaks the write at fs.
+     - high
+     - The access device stays 0.42/0.15.
+     - ``benches/write_margin.sp``
+   * - R20
+     - A wordline ending at or before sense-enable puts the kill edge into dV.
+     - high
+     - A project row holds the selected wordline above 90 % of vdd when
+       sense-enable crosses half supply, at both ends of the array.
+     - ``benches/words.sp``, project row wl_at_se, every corner
+   * - R21
+     - A scaled skew copy would not follow the extracted sense-enable driver.
+     - medium
+     - The skew stage is a full wl_driver, the drawn cell.
+     - ``benches/words.sp``, rows dv_sense and goal dv_spread
+   * - R22
+     - A pass or fail write bench hides a cell that writes only within
+       2.5 sigma, a hazard bench at one point misses a nearer overlap, and a
+       per-cell bitline estimate counts the drawn bitline twice.
+     - medium
+     - Write margin as a time judged at its 3-sigma point; hazard bisected to
+       1 uV and judged at four distances on both sides; macro/ keeps only wire
+       outside drawn cells.
+     - ``benches/write_margin.sp``, ``benches/hazard.sp``, ``macro/column.sp``
+   * - R23
+     - The CPU budget undercounted the benches.
+     - low
+     - Core-minutes of each bench recorded from the CI run.
+     - design notes, section 3
