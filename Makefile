@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build layout main test pytest signoff energy-split plots clean
+.PHONY: all setup build layout main test pytest signoff energy-split crossings plots clean
 
 all: build
 
@@ -91,6 +91,22 @@ test: setup
 energy-split: setup build
 	$(PYTHON) tools/split_energy.py build/split
 	$(SIGNOFF) sim build/split/split.toml energy_split --corner tt
+
+# ------------------------------------------------------------------------------
+# Shortest benches where the ranges cross, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSING_BENCHES := quick trim snm offset hazard write_margin
+CROSSING_CORNERS := ss_cold ff_hot_low ff_rc_high ss_rc_low
+
+crossings: setup build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$bench.$$corner \
+	        > build/crossings/$$bench.$$corner.log 2>&1; \
+	    head -n 1 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 # ------------------------------------------------------------------------------
 # Datasheet plots, from the words run that make main or make test left

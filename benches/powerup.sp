@@ -10,8 +10,8 @@ poise_sram power-up testbench
 .include macro/poise_sram.sp
 
 .param cycle_state=0 window_state=0 dummy_state=1
-.ic v(xsram.xcontrol.cyc)={vdd*cycle_state} v(xsram.xcontrol.window)={vdd*window_state}
-+ v(xsram.dbl)={vdd*dummy_state}
+.ic v(xsram.xperiphery.xcontrol.cyc)={vdd*cycle_state} v(xsram.xperiphery.xcontrol.window)={vdd*window_state}
++ v(xsram.xperiphery.dbl)={vdd*dummy_state}
 
 * ------------------------------------------------------------------------------
 * Supplies

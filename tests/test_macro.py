@@ -32,7 +32,7 @@ def test_slice_has_four_columns_on_their_own_bitlines():
 
 
 def test_top_drives_every_wordline_once_and_each_slice_its_own_segment():
-    rows = instances("poise_sram.sp", "wordline")
+    rows = instances("periphery.sp", "wordline")
     drivers = {row[1]: row[3:7] for row in rows}
     for row in range(ROWS):
         assert drivers[f"row{row}"] == [f"wl{row}_{segment}" for segment in range(4)]

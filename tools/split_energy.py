@@ -97,9 +97,23 @@ def split_subckt(text, name, table):
     return out
 
 
+def split_periphery(text):
+    control_supplies = " ".join(f"vdd_{name}" for name, _ in CONTROL_GROUPS)
+    table = [("control", r"Xcontrol$")] + TOP_GROUPS
+    out = []
+    for line in split_subckt(text, "periphery", table):
+        if line.startswith(".subckt periphery_split "):
+            line = line.replace("vdd_control", control_supplies)
+        elif line.startswith("Xcontrol "):
+            line = line.replace("vdd_control", control_supplies)
+            line = re.sub(r"\scontrol$", " control_split", line)
+        out.append(line)
+    return out
+
+
 def split_top(text):
     all_supplies = " ".join(f"vdd_{name}" for name in GROUPS)
-    control_supplies = " ".join(f"vdd_{name}" for name, _ in CONTROL_GROUPS)
+    periphery_supplies = " ".join(f"vdd_{name}" for name, _ in CONTROL_GROUPS + TOP_GROUPS)
     slice_supplies = " ".join(f"vdd_{name}" for name, _ in SLICE_GROUPS)
     out = []
     for line in statements(text):
@@ -108,15 +122,12 @@ def split_top(text):
                                   all_supplies)
         elif line.lower().startswith(".ends"):
             line = ".ends poise_sram_split"
-        elif line.startswith("Xcontrol "):
-            line = replace_supply(line, control_supplies)
-            line = re.sub(r"\scontrol$", " control_split", line)
+        elif line.startswith("Xperiphery "):
+            line = replace_supply(line, periphery_supplies)
+            line = re.sub(r"\speriphery$", " periphery_split", line)
         elif line.startswith("Xslice"):
             line = replace_supply(line, slice_supplies)
             line = re.sub(r"\sslice$", " slice_split", line)
-        elif line[:1] in ("X", "x"):
-            name = line.split()[0]
-            line = replace_supply(line, f"vdd_{group_of(name, TOP_GROUPS)}")
         out.append(line)
     return out
 
@@ -176,10 +187,11 @@ def main(out):
     control = split_subckt((ROOT / "cells" / "control.spice").read_text(),
                            "control", CONTROL_GROUPS)
     slice_ = split_subckt((ROOT / "macro" / "slice.sp").read_text(), "slice", SLICE_GROUPS)
+    periphery = split_periphery((ROOT / "macro" / "periphery.sp").read_text())
     top = split_top((ROOT / "macro" / "poise_sram.sp").read_text())
     (out / "poise_sram_split.sp").write_text(
-        note + "\n".join(control) + "\n\n"
-        + "\n".join(slice_) + "\n\n" + "\n".join(top) + "\n")
+        note + "\n".join(control) + "\n\n" + "\n".join(slice_) + "\n\n"
+        + "\n".join(periphery) + "\n\n" + "\n".join(top) + "\n")
     deck = split_deck((ROOT / "benches" / "energy.sp").read_text())
     deck.insert(1, note.rstrip())
     (out / "energy_split.sp").write_text("\n".join(deck) + "\n")
