@@ -67,6 +67,10 @@ xbtrim0 high_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 .save v(vdd) i(vdd) v(q0) v(q1)
 
+* Sense-enable moved by up to 35 ps from cycle to cycle at the default
+* tolerance.
+.option reltol=3e-4
+
 .control
 set num_threads=1
 tran 50p 76n 0 100p

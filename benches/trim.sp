@@ -62,6 +62,10 @@ xbd0  low_src 0 0 vdrv vdrv d0  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 .save v(vdd) v(xsram.xperiphery.cki) v(xsram.se_far)
 
+* Sense-enable moved by up to 35 ps from cycle to cycle at the default
+* tolerance.
+.option reltol=3e-4
+
 .control
 set num_threads=1
 tran 50p 35n 0 100p

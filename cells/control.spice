@@ -21,19 +21,10 @@ Xreg_a3   clk a3   vss vss vdd vdd ra3    sky130_fd_sc_hd__dfxtp_1
 Xreg_a2   clk a2   vss vss vdd vdd ra2    sky130_fd_sc_hd__dfxtp_1
 Xreg_a1   clk a1   vss vss vdd vdd ra1    sky130_fd_sc_hd__dfxtp_1
 Xreg_a0   clk a0   vss vss vdd vdd ra0    sky130_fd_sc_hd__dfxtp_1
-
-* data registers, clocked on writes only
-* The gate samples cen and wen at the pins while clk is low, so a read
-* cycle never clocks the four data registers.
-XPwrq1  wrq_s     cen       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
-XPwrq2  wr_req    wen       wrq_s     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
-XNwrq1  wr_req    cen       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XNwrq2  wr_req    wen       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xdgate  clk wr_req vss vss vdd vdd dclk sky130_fd_sc_hd__dlclkp_1
-Xreg_d3   dclk d3  vss vss vdd vdd dq3    sky130_fd_sc_hd__dfxtp_1
-Xreg_d2   dclk d2  vss vss vdd vdd dq2    sky130_fd_sc_hd__dfxtp_1
-Xreg_d1   dclk d1  vss vss vdd vdd dq1    sky130_fd_sc_hd__dfxtp_1
-Xreg_d0   dclk d0  vss vss vdd vdd dq0    sky130_fd_sc_hd__dfxtp_1
+Xreg_d3   clk d3   vss vss vdd vdd dq3    sky130_fd_sc_hd__dfxtp_1
+Xreg_d2   clk d2   vss vss vdd vdd dq2    sky130_fd_sc_hd__dfxtp_1
+Xreg_d1   clk d1   vss vss vdd vdd dq1    sky130_fd_sc_hd__dfxtp_1
+Xreg_d0   clk d0   vss vss vdd vdd dq0    sky130_fd_sc_hd__dfxtp_1
 
 * ------------------------------------------------------------------------------
 * Cycle clock

@@ -59,13 +59,59 @@ The dummy row and the bitcells that pad the row clock had their bitlines tied
 to vdd, so each turned-on cell drew its read current for the whole pulse. Their
 bitlines are now left open.
 
-1.6 Known hazard, not yet a failure
------------------------------------
+1.6 Output latch upset near the amplifier's flip point
+-------------------------------------------------------
 
 The sense amplifier's losing output rose past half supply briefly for inputs
-under about 1 mV in its own bench at tt and ff_hot. The output latch is set
-and reset by those outputs, so such an input could upset q. Every read of the
-words bench has 227 mV or more, so it has not been seen in the macro.
+under about 1 mV in its own bench at tt and ff_hot. dout_latch was set by one
+output and reset by the other, so such an input could assert both. The set
+pull-down of dout_latch now ends on r0 and the reset pull-down on r1, so
+neither asserts while the other output is high. The hazard bench
+(``benches/hazard.sp``) bisects each amplifier's flip point to 1 uV and
+judges q and the overlap at four distances on both sides.
+
+1.7 Kit cells read in place of the drawn ones
+---------------------------------------------
+
+``load replica_column`` in the first layout script silently read the kit's own
+SRAM cell of that name, which lies on Magic's default search path. Every
+layout script now starts with ``path search .`` and creates its cells empty
+before drawing.
+
+1.8 Generated gate contacts on two-finger devices
+-------------------------------------------------
+
+The kit's device generator drew gate contacts on nf=2 devices even with top
+and bottom contacts turned off, which broke the poly rules in wl_driver. The
+driver's output stage is drawn as two nf=1 fingers of 2.5 and 1.25 um.
+
+1.9 Systematic offset from unequal coupling
+-------------------------------------------
+
+The first drawn sense amplifier coupled sb about 0.3 fF more to se and sa
+about 0.33 fF more to tail, which gave about 1.5 mV of mean offset on the same
+draws. The tail node was moved below the pair and se above the pfets on a
+metal 3 riser. The extracted couplings of sa and sb now differ by 0.02 fF to
+se and 0.11 fF to tail.
+
+1.10 Read window lengthened by the drawn cells
+----------------------------------------------
+
+With the bitcell and the replica column simulated from their extractions, the
+smallest dV at code 1 rose from 299 mV (words bench, tt, schematic) to 514 mV
+(quick bench, tt). The drawn dummy bitline carries 68 fF (1.32 fF a cell)
+against about 37 fF estimated, while a drawn bitline carries 1.08 fF a cell.
+Code 1 now turns on ten replica cells (16, 10, 3 and 1 for codes 0 to 3), and
+the six cells that never conducted now conduct at code 0. The quick bench at
+tt with all four drawn cells extracted then gave 347 mV.
+
+1.11 Offset bench stalled on the extracted amplifier
+----------------------------------------------------
+
+The old offset bench, whose ideal precharge switches opened at 0.31 ns, stopped
+with "Timestep too small" on the extracted amplifier with KLU. The bench now
+precharges through the real precharge leaf and reads through the real column
+mux, and runs with KLU.
 
 2. Read energy
 ==============

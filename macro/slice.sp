@@ -4,26 +4,13 @@
 
 .include macro/column.sp
 
-.subckt slice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+* ------------------------------------------------------------------------------
+* Mux, write driver, sense amplifier and output latch of one bit
+* ------------------------------------------------------------------------------
+
+.subckt slice_io bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
-+ pre_b se we_en d rd q vdd vss
-
-* ------------------------------------------------------------------------------
-* Columns
-* ------------------------------------------------------------------------------
-
-Xcolumn0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b vdd vss column
-Xcolumn1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b vdd vss column
-Xcolumn2 bl2 blb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b vdd vss column
-Xcolumn3 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b vdd vss column
-
-* ------------------------------------------------------------------------------
-* Periphery
-* ------------------------------------------------------------------------------
++ se we_en d rd q sbl sblb vdd vss
 
 Xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
@@ -37,5 +24,28 @@ Cwd   wd   vss 2.0f
 Cwdb  wdb  vss 2.0f
 Csbl  sbl  vss 2.0f
 Csblb sblb vss 2.0f
+
+.ends slice_io
+
+* ------------------------------------------------------------------------------
+* Slice
+* ------------------------------------------------------------------------------
+
+.subckt slice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
++ pre_b se we_en d rd q vdd vss
+
+Xcolumn0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b vdd vss column
+Xcolumn1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b vdd vss column
+Xcolumn2 bl2 blb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b vdd vss column
+Xcolumn3 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_b vdd vss column
+
+Xio bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
++ rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
++ se we_en d rd q sbl sblb vdd vss slice_io
 
 .ends slice

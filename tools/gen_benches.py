@@ -48,6 +48,7 @@ MAX_STEP      = "100p"
 TRIM          = {"trim1": 0, "trim0": 1}
 LINE_WIDTH    = 88
 WORDLINE_ENDS = (0, 3)
+RELTOL        = "3e-4"
 
 MACRO_PORTS = ("clk", "cen", "wen", "a5", "a4", "a3", "a2", "a1", "a0",
                "d3", "d2", "d1", "d0", "trim1", "trim0",
@@ -207,6 +208,10 @@ def deck(name, schedules, period, cycles=None):
         saved += [f"v(xsram.wl{row}_{end})" for end in WORDLINE_ENDS
                   for row in range(schedule.ROWS)]
     lines += wrap(".save", saved) + [""]
+    if name in ("words", "quick"):
+        # Sense-enable moved by up to 35 ps from read to read at the default
+        # tolerance, which is 350 mV of bitline.
+        lines += [f".option reltol={RELTOL}", ""]
     lines += [".control",
               "set num_threads=1",
               f"tran {MAX_STEP} {ns(stop)} 0 {MAX_STEP}",
