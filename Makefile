@@ -53,7 +53,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 build/layout/replica_column.mag: build/layout/bitcell.mag
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/array_draw.tcl layout/gate_draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }

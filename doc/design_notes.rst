@@ -9,10 +9,11 @@ poise_sram design notes
 1. Circuit failures
 ===================
 
-Each failure below was seen in a simulation of the macro at typical (tt,
-1.8 V, 27 C). Unless a project bench is named, the run was a nine-cycle copy of
-the words deck (two writes and four reads, with inner nodes saved) that was
-used while designing and is not kept in the project.
+Each failure below names the run or the layout step where it was seen. Where
+only a simulation at typical (tt, 1.8 V, 27 C) is named without a project
+bench, the run was a nine-cycle copy of the words deck (two writes and four
+reads, with inner nodes saved) that was used while designing and is not kept
+in the project.
 
 1.1 Duplicate device names in the control
 -----------------------------------------
@@ -113,12 +114,64 @@ with "Timestep too small" on the extracted amplifier with KLU. The bench now
 precharges through the real precharge leaf and reads through the real column
 mux, and runs with KLU.
 
+1.12 Data register caught a cycle early at ss_cold
+--------------------------------------------------
+
+With the data registers clocked through a kit clock gate (read energy,
+attempt 3), their clock lagged clk by the gate's delay. In an early
+write-margin run at ss_cold a data input that moved 0.2 ns after clk was
+caught by the register on the same edge. The data registers are clocked from
+clk again, like the address registers.
+
+1.13 Sense-enable jitter from the default tolerance
+---------------------------------------------------
+
+Two netlists that differed only in how the slice was grouped into
+subcircuits gave 347 and 398 mV of smallest dV in the quick bench at tt.
+Sense-enable moved by up to 35 ps from read to read in each run, about
+350 mV of bitline at 10 mV/ps, although the dummy path is the same every
+cycle. The quick bench at tt with each tolerance gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Setting
+     - Access (ns)
+     - Smallest dV (mV)
+     - Run time (min)
+   * - Default, 100 ps step limit
+     - 1.39
+     - 398
+     - 1.5
+   * - reltol=3e-4
+     - 1.29
+     - 408
+     - 3.4
+   * - trtol=1
+     - 1.28
+     - 425
+     - 4.2
+   * - reltol=1e-4
+     - 1.27
+     - 425
+     - 5.0
+   * - 20 ps step limit
+     - 1.27
+     - 425
+     - 5.4
+
+The words, quick, trim and energy decks now run at reltol=3e-4, which keeps
+these figures within about 20 mV and 25 ps of the tightest runs at about
+twice the default's time. The pattern and power-up benches count errors
+only and keep the default.
+
 2. Read energy
 ==============
 
-Read energy at typical is far above the 2.0 pJ limit, and the row stays on the
-pending list. The attempts so far are listed below, each from the energy bench
-at tt.
+Read energy at typical is above the 2.0 pJ limit after four attempts, and the
+row stays on the pending list with its best figure. Each attempt below names
+the energy bench run that measured it.
 
 .. list-table::
    :header-rows: 1
@@ -138,21 +191,170 @@ at tt.
      - Precharge devices 0.64 um and equalizer 0.42 um, precharge driver
        5.0/2.5 um
      - 3.64 pJ
+   * - 3
+     - Kill nets per predecoded group (four drivers each and an edge net for
+       the dummy wordline and the skew stage), data registers clocked on
+       writes only through a kit clock gate (``make energy-split`` at tt,
+       schematic)
+     - 3.56 pJ
+   * - 4
+     - All four timing-core cells extracted, code 1 moved from six to ten
+       replica cells (1.10), data registers back on clk (1.12), timing
+       benches at a tighter tolerance (1.13) (energy bench at tt in the
+       whole sign-off run, extracted core)
+     - @E4@ pJ
 
-A run of the energy bench with each block on a supply of its own (a copy of
-the top level kept outside the project) split the 3.64 pJ of attempt 2 as
-follows: column slices 1.07 pJ, input and cycle registers 0.34 pJ, precharge
-driver 0.23 pJ, kill gate and its copy's load 0.25 pJ, the rest of the
-control 0.51 pJ, replica column and its precharge 0.40 pJ, row decoder
-0.23 pJ, sense-enable driver 0.19 pJ, dummy wordline and dummy row 0.16 pJ,
-skew stage 0.13 pJ and wordline drivers 0.13 pJ.
+The split below comes from ``make energy-split``, which runs the energy deck
+with each part of the macro on a supply of its own (``tools/split_energy.py``
+writes that deck from the macro). The floors and budgets are those of the
+read-energy budget in the architecture, section 5.3. Attempt 4 is the same
+deck on the extracted core at the state of attempt 4.
 
-The bitlines swing 0.8 to 1.5 V at typical, well past the sensed differential,
-because the wordline falls one kill gate and one driver after the detector
-while the amplifier's inner nodes still lag the bitline (1.3). The dummy
-bitline discharges almost to ground every cycle. Closing the row needs a
-shorter window with a faster-tracking amplifier input, and leaner control
-drivers.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Part
+     - Attempt 2
+     - Attempt 3
+     - Attempt 4
+     - Floor
+     - Budget
+   * - Bitlines and column mux
+     - 1.07 (all slice parts)
+     - 0.78
+     - @B4@
+     - 0.50 (all slice parts)
+     - 0.53 (all slice parts)
+   * - Sense amplifiers
+     -
+     - 0.13
+     - @S4@
+     -
+     -
+   * - Output latches and q
+     -
+     - 0.21
+     - @O4@
+     -
+     -
+   * - Input and cycle registers
+     - 0.34
+     - 0.28
+     - @R4@
+     - 0.25
+     - 0.26
+   * - Clock, precharge, window, selects, cycle logic
+     - 0.74
+     - 0.70
+     - @C4@
+     - 0.40
+     - 0.42
+   * - Wordline kill
+     - 0.25
+     - 0.24
+     - @K4@
+     - 0.06
+     - 0.07
+   * - Row decoder
+     - 0.23
+     - 0.23
+     - @D4@
+     - 0.10
+     - 0.11
+   * - Wordline, dummy, sense-enable and skew drivers with loads
+     - 0.61
+     - 0.61
+     - @W4@
+     - 0.45
+     - 0.45
+   * - Replica column, dummy bitline and precharge
+     - 0.40
+     - 0.39
+     - @P4@
+     - 0.16
+     - 0.16
+   * - Total
+     - 3.64
+     - 3.56
+     - @T4@
+     - 1.92
+     - 2.00
+
+2.1 What the attempts showed
+----------------------------
+
+A copy of the energy deck at 5 ps steps (attempt 3, tt, schematic, not kept)
+put the selected wordline's fall 58 ps after sense-enable, although the group
+kill net falls 61 ps after the detector. The wordline driver's 1.26 um pfet,
+which lifts its NAND output when the kill arrives, sets that lag. The same
+deck with those pfets at 2.5 um and the kill stacks at 6 um drew 3.58 pJ,
+so a faster kill alone saved nothing.
+
+The non-conducting replica cells hold their inner node at vdd through the
+pull-up, so they feed the dummy bitline while it falls. With the replica
+pull-ups turned off the macro drew 3.21 pJ (energy bench at tt, schematic),
+but the sense-enable span fell to 1.51 (trim bench at tt), below the 1.6 of
+the specification, because code 3 then fires too early. The change was not
+kept.
+
+Reading at code 0 instead of code 1 (ten cells instead of six, schematic)
+drew 3.28 pJ and read correctly at tt, which was the basis of the new code
+assignment of attempt 4.
+
+The clock gate of attempt 3 delayed the data registers' clock behind the
+address registers'. At ss_cold a data input that moved 0.2 ns after clk was
+caught a cycle early in a write-margin run, so attempt 4 clocks the data
+registers from clk again and pays about 0.05 pJ for it.
+
+2.2 Why the limit is out of reach with the drawn cells
+------------------------------------------------------
+
+The floors of the architecture's budget were set from estimated wire loads.
+The drawn cells, under the kit's ordinary logic rules, carry more. A bitcell
+is 2.42 by 4.62 um, a bitline carries 1.08 fF a cell and a wordline 0.84 fF
+a cell of wire in the extraction, and the dummy bitline carries 68 fF
+(figures from the extracted netlists of ``signoff extract``).
+
+With those loads the parts' floors are as follows, at 1.8 V. Each is the
+charge that its capacitance must draw once a read, estimated from the
+extracted capacitances above and the swings of the attempt-3 probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Part
+     - Floor with the drawn cells
+   * - Twelve unselected bitlines, about 19 fF each, falling 0.9 V before
+       sense-enable at dV near 400 mV
+     - 0.37 pJ
+   * - Four selected bitlines with the amplifier's inputs, about 21 fF
+       each, falling 0.5 V
+     - 0.08 pJ
+   * - Four wordline-class nets (row, dummy, sense-enable, skew), each
+       about 30 fF of wire, access gates and driver drain, full swing
+     - 0.39 pJ
+   * - Sense-enable's four amplifier feet and pass gates, about 30 fF
+     - 0.10 pJ
+   * - Dummy bitline, about 72 fF falling 1.6 V
+     - 0.21 pJ
+   * - Thirteen kit registers and the cycle flip-flop
+     - 0.33 pJ
+   * - Precharge line, 17 columns of gates and 20 fF of wire, about 57 fF
+     - 0.18 pJ
+   * - Sense amplifiers, output latches and q loads
+     - 0.30 pJ
+   * - Decoder and kill, one group switching
+     - 0.17 pJ
+   * - Total
+     - 2.13 pJ
+
+These floors alone exceed the 2.0 pJ limit before any driver's internal
+nodes, crowbar current or margin on dV are counted, so the row is out of reach
+with this array and these cells. A smaller bitcell under the kit's SRAM rules
+or a shorter bitline swing than the 100 mV limit needs margin for are the
+only levers large enough, and neither is within this design.
 
 3. Simulation time
 ==================
