@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build layout main test pytest signoff energy-split crossings plots clean
+.PHONY: all setup build layout main test pytest signoff energy-split write-margin-ss crossings plots clean
 
 all: build
 
@@ -91,6 +91,13 @@ test: setup
 energy-split: setup build
 	$(PYTHON) tools/split_energy.py build/split
 	$(SIGNOFF) sim build/split/split.toml energy_split --corner tt
+
+# ------------------------------------------------------------------------------
+# Write margin at ss_cold, 40 samples, outside CI
+# ------------------------------------------------------------------------------
+
+write-margin-ss: setup build
+	$(SIGNOFF) sim signoff/sram.toml write_margin --corner ss_cold
 
 # ------------------------------------------------------------------------------
 # Shortest benches where the ranges cross, outside CI

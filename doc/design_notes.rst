@@ -202,13 +202,15 @@ the energy bench run that measured it.
        replica cells (1.10), data registers back on clk (1.12), timing
        benches at a tighter tolerance (1.13) (energy bench at tt in the
        whole sign-off run, extracted core)
-     - @E4@ pJ
+     - 4.28 pJ
 
 The split below comes from ``make energy-split``, which runs the energy deck
 with each part of the macro on a supply of its own (``tools/split_energy.py``
 writes that deck from the macro). The floors and budgets are those of the
 read-energy budget in the architecture, section 5.3. Attempt 4 is the same
-deck on the extracted core at the state of attempt 4.
+deck on the extracted core at the state of attempt 4, whose total (4.28 pJ)
+agrees with the energy bench of the sign-off run. The drawn cells raised the
+bitline, driver and replica parts, as section 2.2 explains.
 
 .. list-table::
    :header-rows: 1
@@ -223,61 +225,61 @@ deck on the extracted core at the state of attempt 4.
    * - Bitlines and column mux
      - 1.07 (all slice parts)
      - 0.78
-     - @B4@
+     - 1.05
      - 0.50 (all slice parts)
      - 0.53 (all slice parts)
    * - Sense amplifiers
      -
      - 0.13
-     - @S4@
+     - 0.17
      -
      -
    * - Output latches and q
      -
      - 0.21
-     - @O4@
+     - 0.21
      -
      -
    * - Input and cycle registers
      - 0.34
      - 0.28
-     - @R4@
+     - 0.33
      - 0.25
      - 0.26
    * - Clock, precharge, window, selects, cycle logic
      - 0.74
      - 0.70
-     - @C4@
+     - 0.70
      - 0.40
      - 0.42
    * - Wordline kill
      - 0.25
      - 0.24
-     - @K4@
+     - 0.25
      - 0.06
      - 0.07
    * - Row decoder
      - 0.23
      - 0.23
-     - @D4@
+     - 0.23
      - 0.10
      - 0.11
    * - Wordline, dummy, sense-enable and skew drivers with loads
      - 0.61
      - 0.61
-     - @W4@
+     - 0.89
      - 0.45
      - 0.45
    * - Replica column, dummy bitline and precharge
      - 0.40
      - 0.39
-     - @P4@
+     - 0.45
      - 0.16
      - 0.16
    * - Total
      - 3.64
      - 3.56
-     - @T4@
+     - 4.28
      - 1.92
      - 2.00
 
@@ -359,42 +361,11 @@ only levers large enough, and neither is within this design.
 3. Simulation time
 ==================
 
-The first typical runs of the memory benches, with ngspice's default sparse
-solver, are recorded below. The machine ran up to eight simulations at once.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Bench
-     - Clock periods
-     - Accepted points
-     - Points per cycle
-     - Wall time
-   * - words, tt
-     - 82 of 5 ns
-     - 7,243
-     - 88
-     - 17.5 min
-   * - pattern, tt, one quarter
-     - 72 of 4 ns
-     - 5,828
-     - 81
-     - about 20 min
-
-The plan assumed 250 points per cycle at 34 ms each, about 9 s per cycle. The
-macro takes far fewer points (88) but each costs about 145 ms, so a cycle takes
-about 13 s. Part of the cost was the default solver: the nine-cycle words
-deck took 2 min 18 s with it and 1 min 18 s with KLU and read the same data,
-so every bench now runs with KLU. A step limit of 10 ps, tried first, forced
-about 640 points per cycle. It was dropped for 100 ps after runs with 100 ps
-and 500 ps limits gave the same clock-to-wordline and sense-enable times
-within a few picoseconds.
-
-With KLU, one whole `signoff run` of the configuration on a fresh clone took
-17 minutes on eight cores, within 30 minutes. The core time of each bench in
-that run is listed below. At about 95 core-minutes in all, a two-core machine
-should take about 50 minutes.
+The first macro's whole sign-off took 17 to 21 minutes on eight cores. With the
+extracted timing core, the tighter tolerance of 1.13 and the new benches, the
+CI run of commit b67a498 in a fresh clone took 40 minutes on eight cores, of
+which the macro's benches took 35. Their core time, from each run's start and
+end, is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -403,32 +374,111 @@ should take about 50 minutes.
    * - Bench
      - Runs
      - Core-minutes
-     - Plan
+     - Longest run (min)
    * - words
      - 5 corners
-     - 46.8
-     - 30
+     - 104.3
+     - 22.0
+   * - write_margin
+     - 40 samples at fs_cold and at ss_cold
+     - 79.7
+     - 1.2
    * - pattern
      - 4 quarters at tt
-     - 32.2
-     - 40
-   * - trim
-     - 5 corners
-     - 3.6
-     - 6
-   * - energy
-     - tt
-     - 1.6
-     - 2
-   * - powerup
-     - 3 corners
-     - 7.8
-     - none
-   * - snm
-     - 200 samples
-     - 1.0
-     - 10
+     - 50.4
+     - 13.0
    * - offset
      - 120 samples
-     - 2.2
-     - 20
+     - 15.4
+     - 0.2
+   * - powerup
+     - 3 corners
+     - 12.7
+     - 4.7
+   * - trim
+     - 5 corners
+     - 8.0
+     - 1.8
+   * - energy
+     - tt
+     - 4.0
+     - 4.0
+   * - hazard
+     - 3 corners
+     - 2.6
+     - 0.9
+   * - snm
+     - 200 samples
+     - 1.4
+     - 0.0
+
+That is 279 core-minutes against the 172 to 182 of the plan, and the faults
+(six trim runs) and the timing core add about 8 more. Each ngspice run of the
+macro holds about 2.5 GB, so eight at once use most of the machine's 24 GB, and
+a run started beside them was killed for memory. As the plan allows, the
+ss_cold half of the write-margin bench left CI for ``make write-margin-ss``
+(3-sigma point 629 ps, mean 734 ps, sigma 35 ps, in the run above), which
+leaves about 250 core-minutes. On a two-core machine that is still about two
+hours, at the CI limit.
+
+4. Crossings
+============
+
+Each block's shortest bench ran once, without mismatch, at the corners where
+the specification's ranges cross (``make crossings``, configuration
+``benches/crossings.toml``). Slow devices at 1.62 V and -40 C are the
+corner ss_cold. The figures are listed below, from runs of commit b67a498's
+design in the working tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench and figure
+     - ss_cold
+     - ff, 1.62 V, 125 C
+     - ff, high R and C
+     - ss, low R and C
+   * - quick: errors, access (ns), smallest dV (mV)
+     - 0, 2.00, 336
+     - 0, 1.33, 317
+     - 0, 0.99, 365
+     - 0, 2.00, 336
+   * - quick: wordline at sense-enable (%)
+     - 100.6
+     - 98.9
+     - 96.4
+     - 100.6
+   * - trim: span, monotonic
+     - 3.13, yes
+     - 2.19, yes
+     - 2.57, yes
+     - 3.13, yes
+   * - snm: read SNM (mV)
+     - 446
+     - 368
+     - 412
+     - 446
+   * - offset: nominal offset (mV)
+     - 0.36
+     - 0.30
+     - 0.78
+     - 0.36
+   * - hazard: errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - write_margin: margin at code 0 (ps)
+     - 750
+     - 285
+     - 204
+     - 749
+
+Every block works and meets its rows at every crossing. The macro uses no
+kit resistor or capacitor (its wire loads are estimates and Magic's extracted
+capacitance), so the resistor and capacitor corners give the same figures as
+the device corners alone, within 1 ps in the write-margin bench. Note that the
+shortest write margin is at the fast corner (204 ps, nominal), where the
+wordline pulse is shortest, not at fs_cold where the row is judged with
+mismatch (437 ps mean). A 3-sigma run at ff_hot has not been made.

@@ -63,7 +63,7 @@ own bench or test that covers it.
      - high
      - Every cycle runs the dummy loop. The cycle flip-flop has an asynchronous
        reset driven by a level.
-     - ``benches/words.sp`` idle cycles; the power-up bench is not built yet
+     - ``benches/words.sp`` idle cycles; ``benches/powerup.sp``
    * - R7
      - The words bench could not time access, and dV had no defined instant.
      - medium
@@ -75,14 +75,15 @@ own bench or test that covers it.
        narrow fingers.
      - medium
      - The latch pair is two 2 um fingers a side, repeated instances.
-     - ``benches/offset.sp``, row sa_offset (schematic so far)
+     - ``benches/offset.sp``, rows sa_offset and sa_offset_extracted
    * - R9
      - No planned fault could move a model figure, and fault runs exceeded
        their budget.
      - medium
      - Four faults aimed at model_error, se_monotonic, se_span and the logic
        bench.
-     - not built yet, see the pending list
+     - ``tests/faults/trim_decode.patch`` and ``tests/faults/replica_layout.patch``;
+       the model and logic faults are on the pending list
    * - R10
      - The simulation budget rested on a guess of points per cycle.
      - medium
@@ -123,7 +124,7 @@ the design as built.
        were never written with mismatch.
      - In write cycles the wordline kill waits for a five-stage delay, and the
        reset waits for the kill.
-     - The 40-sample write bench at code 0 is not built yet (pending list)
+     - ``benches/write_margin.sp``, 40 samples at code 0 (finding R16)
 
 3. Findings of the review of the first macro
 ============================================
@@ -145,9 +146,10 @@ design and the project's own bench, test or run that covers it.
      - Read energy was 3.64 pJ at tt against 2.0 pJ, with the wordline
        falling about 70 ps after sense-enable.
      - high
-     - Kill nets per predecoded group, data registers clocked on writes only,
-       code 1 moved to ten replica cells. The row is still missed (section 2
-       of the design notes).
+     - Kill nets per predecoded group and code 1 moved to ten replica cells.
+       Data registers clocked on writes only failed hold at ss_cold and were
+       taken back. The row is still missed, and the parts' floors with the
+       drawn cells exceed the limit (design notes, section 2).
      - ``benches/energy.sp``, row read_energy (pending); ``make energy-split``
    * - R12
      - Set and reset of dout_latch could both assert for an amplifier input
@@ -176,7 +178,8 @@ design and the project's own bench, test or run that covers it.
      - Writes at trim code 0 were untested under cell mismatch.
      - medium
      - Write-margin bench at code 0 with 40 samples at fs_cold and ss_cold.
-     - ``benches/write_margin.sp``, project row write_margin
+     - ``benches/write_margin.sp``, project row write_margin at fs_cold;
+       ``make write-margin-ss`` at ss_cold
    * - R17
      - The README's first command ran for ten minutes before printing.
      - low

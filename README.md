@@ -12,7 +12,9 @@ a dummy wordline, driven by a copy of the wordline driver and loaded by a dummy
 row, turns on replica cells in a dummy column, and a 2-bit trim sets how many
 of them discharge the dummy bitline. Sense-enable and the row clock are driven
 by further copies of the wordline driver, so the bitline differential at
-sense-enable is set by the replica alone.
+sense-enable is set by the replica alone. The timing core (bitcell, replica
+column, wordline driver and sense amplifier) is drawn in Magic and simulated
+from its extracted layout in every bench of the macro.
 
 ## 1. Block diagram
 
@@ -55,10 +57,12 @@ registers.
 ## 3. Results
 
 Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
-clone, on the schematic (no layout is drawn yet), at trim code 1 unless a code is
-named. The corners
-are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
-ff_hot (1.98 V, 125 C), sf_hot (1.62 V, 125 C) and fs_cold (1.62 V, -40 C).
+clone (the CI run of commit b67a498), at trim code 1 unless a code is named. The
+bitcell, the replica column, the wordline driver and the sense amplifier are
+simulated from their extracted layouts and the other cells from their
+schematics. The corners are those of the specification: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 125 C), sf_hot (1.62 V, 125 C) and
+fs_cold (1.62 V, -40 C).
 
 The specification's rows are summarised first.
 
@@ -66,60 +70,92 @@ The specification's rows are summarised first.
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse | 0 | 0 | pattern, tt, quarters 0 to 3 |
 | Bits read wrong, one word in every row from power-up | 0 | 0 | words, every corner |
-| Read access, clock to data | 4.5 ns max | 1.77 ns | words, ss_cold |
-| Bitline differential at sense-enable, smallest read | 100 mV min | 227 mV | words, ff_hot |
-| Largest over smallest differential across corners | 2.0 max | 1.67 | words, ss_cold over ff_hot |
+| Read access, clock to data | 4.5 ns max | 2.00 ns | words, ss_cold |
+| Bitline differential at sense-enable, smallest read | 100 mV min | 343 mV | words, ss_cold |
+| Largest over smallest differential across corners | 2.0 max | 1.20 | words, tt over ss_cold |
 | Sense-enable delay monotonic over the codes | monotonic | monotonic | trim, every corner |
-| Sense-enable delay, code 3 over code 0 | 1.6 min | 2.03 | trim, tt |
-| Read energy per access | 2.0 pJ max | 3.64 pJ (not met) | energy, tt |
-| Sense-amplifier offset sigma, 40 samples | 15 mV max | 10.5 mV | offset, ff_hot |
-| Read static noise margin, lowest of 40 samples | 100 mV min | 280 mV | snm, sf_hot |
-| Read access at typical (stretch) | 3.0 ns max | 1.14 ns | words, tt |
+| Sense-enable delay, code 3 over code 0 | 1.6 min | 2.56 | trim, tt |
+| Read energy per access | 2.0 pJ max | 4.28 pJ (not met) | energy, tt |
+| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | 9.92 mV | offset, ff_hot |
+| Read static noise margin, lowest of 40 samples, schematic | 100 mV min | 276 mV | snm, sf_hot |
+| Read access at typical (stretch) | 3.0 ns max | 1.27 ns | words, tt |
+
+The project's own rows are listed below.
+
+| Row | Limit | Result | Bench and corner |
+|---|---|---|---|
 | Bits read wrong after each forced control state | 0 | 0 | powerup, tt, ss_cold, ff_hot |
+| Selected wordline at sense-enable's half-supply crossing | 90 % min | 96.3 % | words, ff_hot |
+| Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point | 0 | 0 | hazard, tt, ss_cold, ff_hot |
+| Write margin at code 0, 3-sigma point of 40 samples | 0 ps min | 361 ps | write_margin, fs_cold |
 
 The words bench gives the read path at each corner as follows.
 
-| Corner | Access (ns) | Smallest differential (mV) |
-|---|---|---|
-| tt | 1.14 | 367 |
-| ss_cold | 1.77 | 379 |
-| ff_hot | 0.87 | 227 |
-| sf_hot | 1.38 | 288 |
-| fs_cold | 1.42 | 335 |
+| Corner | Access (ns) | Smallest differential (mV) | Wordline at sense-enable (%) |
+|---|---|---|---|
+| tt | 1.27 | 411 | 99.9 |
+| ss_cold | 2.00 | 343 | 100.5 |
+| ff_hot | 0.99 | 358 | 96.3 |
+| sf_hot | 1.52 | 349 | 98.2 |
+| fs_cold | 1.58 | 381 | 101.1 |
 
-The trim bench at tt gives the sense-enable delay from cki at each code.
+The trim bench gives the sense-enable delay from cki at each code. Code 0
+turns on 16 replica cells, code 1 ten, code 2 three and code 3 one.
 
-| Code | Conducting replica cells | Delay (ps) |
-|---|---|---|
-| 0 | 10 | 527 |
-| 1 | 6 | 579 |
-| 2 | 3 | 696 |
-| 3 | 1 | 1071 |
+| Corner | Code 0 (ps) | Code 1 (ps) | Code 2 (ps) | Code 3 (ps) | Span |
+|---|---|---|---|---|---|
+| tt | 580 | 629 | 875 | 1482 | 2.56 |
+| ss_cold | 865 | 950 | 1461 | 2696 | 3.12 |
+| ff_hot | 462 | 496 | 669 | 1181 | 2.56 |
+| sf_hot | 697 | 752 | 1051 | 2116 | 3.04 |
+| fs_cold | 710 | 767 | 1082 | 1817 | 2.56 |
 
-A timed read of the words bench at tt is shown in `doc/plots/read_tt.png`, drawn
-from that run by `make plots` (`tools/plot_read.py`).
-Rows not met, and parts not built yet, are listed in `signoff/pending`.
+The drawn timing core passes `signoff run signoff/timing_core.toml` in the same
+CI run: zero DRC errors, an LVS match on every cell, and an offset sigma of
+9.92 mV at worst (ff_hot) over 40 samples on the extracted sense amplifier
+alone. The cells' areas are listed below.
+
+| Cell | Area (um2) |
+|---|---|
+| bitcell | 13.7 (2.42 by 4.62 um pitch) |
+| replica_column | 850 |
+| wl_driver | 33.5 |
+| sense_amp | 115 |
+
+A timed read of the words bench at tt in that run is shown in
+`doc/plots/read_tt.png`, and the drawn cells in `doc/plots/layout_*.png`, both
+drawn by `make plots`. Rows not met, and parts not built yet, are listed in
+`signoff/pending`. The write margin at ss_cold (3-sigma point 629 ps, same CI
+run) moved out of CI for its run time and is `make write-margin-ss`.
 
 ## 4. Use
 
 The project needs the sign-off tool `signoff`, installed on the machine, along
-with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`. The last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+with ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`. The last line
+of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
-Two commands do all the set-up on a fresh machine:
+The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make main` | Installs the Python packages, netlists the bitcell, and writes and reads one word in every row of the macro at typical, printing the figures (about 10 minutes on one core) |
+| `make main` | Installs the Python packages in a virtual environment under build/, netlists the bitcell, draws the timing core, and writes and reads three words at typical, printing the words read, access and dV (about 3.5 minutes on one core) |
 | `make test` | Installs, builds, runs the Python tests and then `signoff run` on every configuration in `signoff/`, as CI does |
+| `make layout` | Draws the timing core into build/layout with Magic |
+| `make energy-split` | Runs the energy bench at tt with each part of the macro on a supply of its own (outside CI) |
+| `make crossings` | Runs each block's shortest bench at the corners where the ranges cross (outside CI) |
+| `make plots` | Draws the read plot from the last words run at tt and the layout pictures |
 
 ## 5. Layout of the repository
+
+The folders of the repository are listed below.
 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells, one a file: the bitcell schematic (xschem) and hand-written SPICE for the rest |
-| macro/ | Hand-written column, slice, wordline, array edge and top level, with estimated wire loads |
+| layout/ | Magic Tcl scripts of the timing core: bitcell, replica column, wordline driver and sense amplifier |
+| macro/ | Hand-written column, slice, wordline, array edge, periphery and top level, with the wire that lies outside drawn cells |
 | benches/ | ngspice testbenches and their Python read-out |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the read-out, the schedules and the generated netlists |
-| doc/ | Design review record and design notes |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests of the read-out, the schedules and the macro netlists; planted faults in tests/faults |
+| tools/ | Bench and energy-split generators, plots |
+| doc/ | Design review record, design notes and plots |
