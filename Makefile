@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build layout main test pytest signoff energy-split write-margin-ss crossings plots clean
+.PHONY: all setup build layout main test pytest signoff energy-split model-case write-margin-ss crossings plots clean
 
 all: build
 
@@ -20,10 +20,11 @@ all: build
 # may refuse pip.
 
 setup: $(VENV)/installed
-	@for tool in ngspice xschem magic $(SIGNOFF); do \
+	@for tool in ngspice xschem magic iverilog vvp yosys openroad $(SIGNOFF); do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A" >&2; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "FLOW_HOME has no ORFS Makefile" >&2; exit 1; }
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -72,12 +73,21 @@ main: setup build
 # Tests
 # ------------------------------------------------------------------------------
 
+# Each ngspice run of the whole macro holds up to 3.2 GB, so sign-off runs no
+# more simulations at once than the free memory allows, and no more than the
+# machine has cores.
+
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ { \
+    jobs = int($$2 / 3300000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; \
+    print jobs }' /proc/meminfo)
+
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "signoff: $(SIGNOFF_JOBS) simulations at once"
 	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: setup
@@ -91,6 +101,18 @@ test: setup
 energy-split: setup build
 	$(PYTHON) tools/split_energy.py build/split
 	$(SIGNOFF) sim build/split/split.toml energy_split --corner tt
+
+# ------------------------------------------------------------------------------
+# Trim-search bench corner, from the model run at ss_cold
+# ------------------------------------------------------------------------------
+# The logic bench reads tests/cases/model_ss_cold.json. This target writes it
+# again from the model bench's record of the last sign-off run.
+
+MODEL_SS := $(firstword $(wildcard build/signoff/sram/spec/model/ss_cold build/signoff/sram.sim.model/spec/model/ss_cold))
+
+model-case: setup
+	@test -n "$(MODEL_SS)" || { echo "no model run at ss_cold in build/; run make test first" >&2; exit 1; }
+	$(PYTHON) tools/model_case.py $(MODEL_SS) ss_cold tests/cases/model_ss_cold.json
 
 # ------------------------------------------------------------------------------
 # Write margin at ss_cold, 40 samples, outside CI
@@ -116,7 +138,7 @@ crossings: setup build
 	done; done
 
 # ------------------------------------------------------------------------------
-# Datasheet plots, from the words run that make main or make test left
+# Datasheet plots, from the words run and the sign-off run that make test left
 # ------------------------------------------------------------------------------
 
 WORDS_TT := $(firstword $(wildcard build/signoff/sram/spec/words/tt build/signoff/sram.sim.words/spec/words/tt))
@@ -126,6 +148,7 @@ WORDS_TT := $(firstword $(wildcard build/signoff/sram/spec/words/tt build/signof
 plots:
 	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make test first" >&2; exit 1; }
 	$(PYTHON) tools/plot_read.py $(WORDS_TT) doc/plots/read_tt.png
+	$(PYTHON) tools/plot_datasheet.py build/signoff/sram doc/plots
 	$(SIGNOFF) extract signoff/timing_core.toml $(LAYOUT_CELLS)
 	python3 tools/plot_layout.py bitcell        doc/plots/layout_bitcell.png
 	python3 tools/plot_layout.py replica_column doc/plots/layout_replica_column.png 260

@@ -165,6 +165,48 @@ The words, quick, trim and energy decks now run at reltol=3e-4, which keeps
 these figures within about 20 mV and 25 ps of the tightest runs at about
 twice the default's time. The pattern and power-up benches count errors
 only and keep the default.
+1.14 Replica current sweeps stalled at sf_hot
+---------------------------------------------
+
+The model bench first took the replica column's currents from DC sweeps.
+Under the sign-off's ngspice settings each sweep point of the extracted
+column (about 3,900 resistors) went through gmin stepping, a sweep took over
+ten minutes at tt, and at sf_hot the operating point was not found at all.
+The deck now ramps the supply up from zero and sweeps the dummy bitline and
+then the dummy wordline with slow ramps in one transient, which takes about
+10 s a corner and gives the DC currents to within 0.5 % at tt.
+
+1.15 Bitline capacitance measured in common mode
+------------------------------------------------
+
+The first capacitance deck drew equal currents from both lines of a pair,
+and gave 35 fF. In a read only one line falls, and the amplifier's
+cross-coupled gates then load it against a still complement line, which a
+common-mode ramp does not see. With the current drawn from one line the
+line carries about 40 fF. The deck also leaves the precharge cell out, since
+it is off through a read and adds well under 1 % to the line, so the
+equalizer's own state does not enter the model.
+
+1.16 Model over the read at ss_cold
+-----------------------------------
+
+With one capacitance per line, the model came out 20 % high at tt. With the
+line split into column and sense side and a constant resistance between
+them, it was 10 % low at tt and 22 to 31 % high at ss_cold. The read showed
+why: at ss_cold the column falls to 0.88 V by sense-enable while the sense
+input stays at 1.17 V, because the PMOS mux and pass gates conduct less as
+their source voltage falls. The path's conductance is now linear in the
+higher end's voltage above a fitted threshold, which brought ss_cold to
+7.5 % (section 5).
+
+The same run showed that two cycles after a word is written, the column it
+was written through is still 40 to 57 mV below vdd at ss_cold (model bench
+read, sense inputs and columns at the wordline's rise). The read of that word
+loses that much when the low line is the one that should stay high (338 mV
+against 403 mV for the other polarity in the same read). The words bench's
+smallest differential at ss_cold, 343 mV, includes this case. The model
+takes both lines' levels at the wordline's rise from the short read.
+
 
 2. Read energy
 ==============
@@ -482,3 +524,72 @@ the device corners alone, within 1 ps in the write-margin bench. Note that the
 shortest write margin is at the fast corner (204 ps, nominal), where the
 wordline pulse is shortest, not at fs_cold where the row is judged with
 mismatch (437 ps mean). A 3-sigma run at ff_hot has not been made.
+
+5. Read model
+=============
+
+The model bench (model/bench.py) extracts its parameters at the running corner
+and predicts the differential at the sense input when sense-enable crosses
+half supply. The dummy bitline falls as
+
+    C_dbl(V) dV/dt = -I_rep(V) * s_rep(V_dwl(t))
+
+from the dummy wordline's half crossing to the detector's trip voltage, which
+takes t_dbl. The reading line is a column and a sense side joined by the
+mux and pass gates,
+
+    C_col dV_col/dt = -I_cell(V_wl(t), V_col) - G(V) (V_col - V_sense)
+    C_sense dV_sense/dt = G(V) (V_col - V_sense)
+
+integrated from the wordline's rise for t_dbl + t_se - t_skew after its half
+crossing. The other line follows the same network without cell current.
+
+The parameters come from the decks in model/decks: I_cell against bitline and
+wordline voltage (DC), I_rep and its wordline shape s_rep at each code (slow
+ramps), the trip voltage (DC), the column and sense capacitances and the path
+conductance G (fitted to two known-current runs, one into the column and one
+into the sense input), and C_dbl (known current). The short read gives the
+wordline edges, the lines' levels at the wordline's rise and the residual
+t_se - t_skew. The attempts on the row are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 56 18 18
+
+   * - Attempt
+     - Model
+     - tt
+     - ss_cold
+   * - 1
+     - One capacitance a line, measured wordline edges (prototype on the
+       model bench's tt data)
+     - +20 %
+     - not run
+   * - 2
+     - Column and sense side with a constant resistance, 2D cell current,
+       measured wordline edges
+     - -10 %
+     - +31 %
+   * - 3
+     - As 2, with both lines' levels at the wordline's rise
+     - -8 %
+     - +22 %
+   * - 4
+     - As 3, with the path's conductance falling with its voltage
+     - -9.8 %
+     - -7.5 %
+
+Attempt 4 stands: 9.79 % at tt, 7.52 % at ss_cold, 6.34 % at ff_hot, 7.58 %
+at sf_hot and 8.22 % at fs_cold (model bench of this revision at each corner).
+The model is low at every corner by 20 to 40 mV, and all of that comes from
+t_dbl, which it puts 7 % short of the read's (102 against 111 ps at tt). The
+dummy wordline's edge is taken where the dummy row enters the replica column,
+so its delay inside the drawn column is not in the model, which is the likely
+cause.
+
+With the equalizer left on (tests/faults/equalizer_on.patch) the read at tt
+gives 302 mV while the model stays at 370 mV, an error of 22.8 % (model bench
+in a patched copy at tt, with attempt 4 applied to that run's data).
+
+The model bench takes about 6 minutes a corner on one core, most of it the
+short read of the whole macro, and holds up to 3.2 GB while that runs.

@@ -35,8 +35,8 @@ own bench or test that covers it.
      - high
      - The row clock comes from a skew stage (detector copy and wl_driver copy
        into a wordline's load), so only the replica sets the window.
-     - ``benches/words.sp``, rows dv_sense and goal dv_spread; the model row
-       is not built yet
+     - ``benches/words.sp``, rows dv_sense and goal dv_spread; the model
+       bench (``model/bench.py``), row model_error
    * - R3
      - Precharge restarting ahead of sense-enable erases the differential, and
        a restored dummy bitline could drop sense-enable early.
@@ -82,8 +82,11 @@ own bench or test that covers it.
      - medium
      - Four faults aimed at model_error, se_monotonic, se_span and the logic
        bench.
-     - ``tests/faults/trim_decode.patch`` and ``tests/faults/replica_layout.patch``;
-       the model and logic faults are on the pending list
+     - ``tests/faults/trim_decode.patch`` (se_monotonic),
+       ``tests/faults/replica_tie.patch`` (se_span),
+       ``tests/faults/equalizer_on.patch`` (model_error) and
+       ``tests/faults/logic_guard.patch`` (logic bench);
+       ``tests/faults/replica_layout.patch`` stays as a listed miss
    * - R10
      - The simulation budget rested on a guess of points per cycle.
      - medium

@@ -1,0 +1,556 @@
+.. ==============================================================================
+.. datasheet.rst -- poise_sram macro datasheet
+.. ==============================================================================
+
+=====================================
+poise_sram 64 x 4 synchronous SRAM
+=====================================
+
+1. Description
+==============
+
+poise_sram is a 256-bit synchronous SRAM macro for the SKY130 process, built
+from nfet_01v8 and pfet_01v8 devices. It stores 64 words of 4 bits in 16 rows
+by 16 columns of 6T cells with a 4:1 column mux, and suits the data buffers
+beside a processor or DSP core. A rising clock starts a self-timed cycle.
+
+Sense-enable comes from a replica bitline with matched timing. A dummy
+wordline, driven by a copy of the wordline driver and loaded by a dummy row,
+turns on replica cells in a dummy column. The dummy bitline's fall fires
+sense-enable through another copy of the wordline driver, and a third copy
+delays the row clock by the same amount, so the bitline differential at
+sense-enable is set by the ratio of the replica and the array alone. A 2-bit
+trim sets how many replica cells conduct. A trim-search block
+(trim_search) finds the code for each die in production test.
+
+The supply is 1.62 to 1.98 V over -40 to 125 C. Every figure in this
+datasheet names the run that made it and whether it comes from transistors
+or from the model. "Transistors" means the macro simulated in ngspice with
+the bitcell, the replica column, the wordline driver and the sense amplifier
+taken from their extracted layouts and every other cell from its schematic,
+with estimated wire loads.
+
+The corners of every table are listed below.
+
+=========  =======  =========  ======  =========================================
+Corner     Devices  Supply     Temp.   Role
+=========  =======  =========  ======  =========================================
+tt         tt       1.80 V     27 C    typical
+ss_cold    ss       1.62 V     -40 C   slowest access
+ff_hot     ff       1.98 V     125 C   fastest, highest leakage
+sf_hot     sf       1.62 V     125 C   read stability (fast nfet, slow pfet)
+fs_cold    fs       1.62 V     -40 C   write and cell current (slow nfet)
+=========  =======  =========  ======  =========================================
+
+2. Ports
+========
+
+The macro's ports are listed below. All inputs except the trim pins are
+captured by positive-edge registers at the rising clock.
+
+============  =========  ===========================================================
+Port          Direction  Function
+============  =========  ===========================================================
+clk           in         Rising edge starts a cycle
+cen           in         Chip enable, active low; high makes the cycle idle
+wen           in         Write enable, active low
+a5 .. a0      in         Word address: a5..a2 row, a1..a0 column group
+d3 .. d0      in         Write data
+q3 .. q0      out        Read data, held until the next read
+trim1, trim0  in         Replica code, 0 fires sense-enable earliest and 3 latest
+vdd, vss      supply     1.62 to 1.98 V
+============  =========  ===========================================================
+
+The trim pins drive the replica column's decode directly, without a register.
+They must be static while cen is low and for one idle cycle before the first
+access at a new code. Row r = {a5, a4, a3, a2} selects wordline r, and bit i of
+a word sits in columns 4i to 4i+3, where a1..a0 picks the column. Under a
+physical checkerboard every word therefore reads 0000 or 1111.
+
+3. Operation and timing
+=======================
+
+Every cycle, idle and write cycles included, runs the same self-timed loop.
+The rising clock captures the inputs, ends precharge and raises the internal
+clock. The dummy wordline rises, the replica cells discharge the dummy
+bitline, and its fall through the detector's threshold raises sense-enable
+and ends the wordline pulse. Precharge restarts once sense-enable has reached
+the far end of its net, and the output latch holds q until the next read. The
+reset is a level taken from the dummy bitline, so the macro reaches idle
+within one loop from any power-up state.
+
+The timing figures below come from the words bench (one word in every row
+written and read back from power-up, every q bit toggling on every read) in
+the sign-off run of the macro at commit e7a3ce6, at trim code 1. The benches
+ran with a 5 ns clock and moved every input 0.2 ns after the rising edge.
+
+==================================  ========  ========  ========  ========  ========
+Figure                              tt        ss_cold   ff_hot    sf_hot    fs_cold
+==================================  ========  ========  ========  ========  ========
+Read access, clock to q (ns)        1.27      2.00      0.99      1.52      1.58
+Bitline differential, smallest (mV) 411       343       358       349       381
+Wordline at sense-enable (% vdd)    99.9      100.5     96.3      98.2      101.1
+==================================  ========  ========  ========  ========  ========
+
+The clock period and input hold time above are those of the benches. A
+shorter period or a smaller hold time has not been characterised.
+
+4. Electrical characteristics
+=============================
+
+Each row of the specification is listed below with its limit and its result
+at each corner where it is judged. Unless a row says otherwise, the figures
+come from transistors at trim code 1 in the sign-off run at commit e7a3ce6;
+the model, trim-search and flow rows come from their benches in the runs
+named in section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - Bits read wrong, checkerboard and inverse, all 64 words
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Bits read wrong, one word in every row from power-up
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Read access, clock to q (ns)
+     - 4.5 max
+     - 1.27
+     - 2.00
+     - 0.99
+     - 1.52
+     - 1.58
+   * - Bitline differential at sense-enable, smallest read (mV)
+     - 100 min
+     - 411
+     - 343
+     - 358
+     - 349
+     - 381
+   * - Largest over smallest differential across corners
+     - 2.0 max
+     - 1.20 (tt over ss_cold)
+     -
+     -
+     -
+     -
+   * - Sense-enable delay monotonic over the codes
+     - monotonic
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - Sense-enable delay, code 3 over code 0
+     - 1.6 min
+     - 2.56
+     -
+     -
+     -
+     -
+   * - Read energy per access (pJ)
+     - 2.0 max
+     - 4.28 (not met)
+     -
+     -
+     -
+     -
+   * - Sense-amplifier offset sigma, 40 samples, extracted (mV)
+     - 15 max
+     - 9.68
+     - 9.31
+     - 9.92
+     -
+     -
+   * - Read static noise margin, lowest of 40 samples, schematic (mV)
+     - 100 min
+     - 393
+     -
+     -
+     - 276
+     -
+   * - Model against transistors, differential at sense-enable (%)
+     - 15 max
+     - 9.79
+     - 7.52
+     - 6.34
+     - 7.58
+     - 8.22
+   * - Trim-search bench, failed checks
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Trim search after reset, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Trim search, worst setup slack, slow and fast libraries (ns)
+     - 0 min
+     - 1.74
+     -
+     -
+     -
+     -
+   * - Trim search, worst hold slack, slow and fast libraries (ns)
+     - 0 min
+     - 0.19
+     -
+     -
+     -
+     -
+   * - Trim search, routing and DRC violations
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+   * - Read access at typical, stretch (ns)
+     - 3.0 max
+     - 1.27
+     -
+     -
+     -
+     -
+   * - Modelled read-failure probability, searched code, stretch
+     - 1e-6 max
+     -
+     - 5.1e-99
+     -
+     -
+     -
+
+The project adds the rows below to those of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - Bits read wrong after each forced state of the control latches
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     -
+   * - Selected wordline when sense-enable crosses half supply (% vdd)
+     - 90 min
+     - 99.9
+     - 100.5
+     - 96.3
+     - 98.2
+     - 101.1
+   * - Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     -
+   * - Write margin at code 0, 3-sigma point of 40 samples (ps)
+     - 0 min
+     -
+     - 629 (make write-margin-ss)
+     -
+     -
+     - 361
+
+The write margin at ss_cold runs outside CI for its time, as
+`make write-margin-ss`; its figure comes from the sign-off run at commit
+b67a498, before the bench moved. The snm bench judges only its worst
+corner's lowest sample, and the tt and sf_hot figures above are those
+lowest samples.
+
+5. Trim and trim search
+=======================
+
+5.1 Codes
+---------
+
+The code sets how many of the replica column's sixteen cells discharge the
+dummy bitline. Every row of the specification uses code 1. The sense-enable
+delay below is measured from the internal clock to sense-enable at half
+supply, by the trim bench in the sign-off run at commit e7a3ce6.
+
+====  ============  ======  =======  ======  ======  =======
+Code  Replica cells tt      ss_cold  ff_hot  sf_hot  fs_cold
+====  ============  ======  =======  ======  ======  =======
+0     16            580 ps  865 ps   462 ps  697 ps  710 ps
+1     10            629 ps  950 ps   496 ps  752 ps  767 ps
+2     3             875 ps  1461 ps  669 ps  1051 ps 1082 ps
+3     1             1482 ps 2696 ps  1181 ps 2116 ps 1817 ps
+====  ============  ======  =======  ======  ======  =======
+
+The plot doc/plots/trim_codes.png shows these delays beside the model's
+differential at each code (section 6).
+
+5.2 Trim search
+---------------
+
+trim_search (rtl/trim_search.sv) runs the production-test search. After
+start, it steps trim from 0 to 3. At each code it keeps the macro idle for one
+cycle, writes the checkerboard to all 64 words, reads them back and compares
+each word one cycle after its read. It keeps the first passing code plus one
+guard step, saturating at 3, and flags a die on which no code passes. One
+code takes 134 cycles, so a search ends within 536 cycles of start.
+
+The block's ports are listed below.
+
+=========  =========  ===========================================================
+Port       Direction  Function
+=========  =========  ===========================================================
+clk        in         Clock, the macro's clock
+rst_n      in         Asynchronous reset, active low
+start      in         Starts a search when idle
+cen        out        To the macro's cen
+wen        out        To the macro's wen
+addr[5:0]  out        To the macro's a5..a0
+d[3:0]     out        To the macro's d3..d0
+trim[1:0]  out        To the macro's trim1, trim0
+q[3:0]     in         From the macro's q3..q0
+busy       out        High from start until the result is ready
+done       out        High once a search has ended, until the next start
+no_pass    out        No code passed; code then reads 3
+code[1:0]  out        Kept code, to drive trim in operation
+=========  =========  ===========================================================
+
+Every output comes from a register. The registers are listed below, with
+their values after reset.
+
+==============  =====  ==============================================
+Register        Reset  Function
+==============  =====  ==============================================
+state           IDLE   IDLE, SETTLE, WRITE, READ, CHECK or FINISH
+word[5:0]       0      Word being written or read
+trim[1:0]       0      Code under test
+mismatch        0      A read at this code returned a wrong word
+read_issued     0      A read was taken by the macro at the last edge
+read_sampled    0      Its data was captured at the last edge
+q_sampled[3:0]  0      Captured read data
+code[1:0]       0      Result
+busy, done      0      Handshake
+no_pass         0      Result flag
+==============  =====  ==============================================
+
+The cocotb bench (benches/logic) runs the block in Icarus Verilog against a
+memory whose reads fail as the model says. Each bit is read by
+``sensed_bit(stored, dv, offset)`` with dv the model's differential at
+ss_cold for the code under test, scaled by the cell's current factor, and
+offset the die's amplifier offset for that bit. Its 18 cases cover a first
+pass at each code, only code 3 passing, no code passing, one weak word, a
+code that passes after a failing one, and seeded random dies. An Icarus reset
+test starts from unknown inputs and checks every output after reset. In the
+run of the logic bench named in section 7 both gave 0 failures.
+
+The stock OpenROAD flow builds the block with sky130_fd_sc_hd at a 5 ns clock,
+with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a
+5 % derate. q is taken as valid from 0.5 ns to 2.5 ns after the clock (the
+words bench's fastest and slowest access with 0.5 ns of margin), and the
+outputs as needed 1.0 ns before the next edge. The result is 222 cells on
+a die of about 5,600 um2, with the slacks and violation count of section 4.
+
+6. Read-failure probability
+===========================
+
+The model (model/) predicts the differential at the sense amplifier's input
+when sense-enable crosses half supply, at each code. Its bench extracts at
+each corner the bitcell's read current against bitline and wordline voltage,
+the replica column's current at each code, the detector's trip voltage, the
+bitline's column and sense-side capacitances with the mux and pass-gate
+resistance between them, and the dummy bitline's capacitance. A short read of
+the macro at the same corner gives the wordline edges and the residual
+t_se - t_skew. The model integrates the dummy bitline's fall to the trip
+voltage, adds the residual and integrates the bitline over that time.
+
+The offset is Gaussian with the specification's limit of 15 mV sigma, rather
+than the 9.9 mV measured, so the probabilities hold for any amplifier that
+passes sign-off. A read of the whole array fails when any of the four
+amplifiers' offsets exceeds the differential in either direction. The
+cell-current spread is not included. The searched code is the code the trim
+search keeps on the nominal die, which passes at code 0 and so keeps code 1.
+
+The table below gives the model's smallest differential at each code and the
+probability that one read of all 256 bits fails, from the model bench at each
+corner in the runs named in section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - dV code 0 (mV)
+     - dV code 1 (mV)
+     - dV code 2 (mV)
+     - dV code 3 (mV)
+     - Fail, code 0
+     - Fail, code 1
+     - Fail, code 2
+   * - tt
+     - 288
+     - 370
+     - 721
+     - 962
+     - 1.2e-81
+     - 2.0e-133
+     - below 1e-300
+   * - ss_cold
+     - 275
+     - 318
+     - 405
+     - 658
+     - 1.2e-74
+     - 5.1e-99
+     - 8.6e-160
+   * - ff_hot
+     - 285
+     - 367
+     - 777
+     - 1400
+     - 1.1e-79
+     - 1.8e-131
+     - below 1e-300
+   * - sf_hot
+     - 266
+     - 338
+     - 624
+     - 821
+     - 9.2e-70
+     - 1.3e-111
+     - below 1e-300
+   * - fs_cold
+     - 287
+     - 352
+     - 560
+     - 786
+     - 8.1e-81
+     - 2.8e-121
+     - 7.6e-305
+
+Code 3 gives below 1e-300 at every corner. At codes 2 and 3 the sense
+input stops following the column as the mux's PMOS path turns off, which is
+why dV rises less than the dummy bitline's delay. With the searched code 1,
+the stretch row's failure probability at ss_cold is 5.1e-99, far below its
+1e-6 bound. These figures assume every amplifier and cell at its nominal
+corner behaviour apart from the offset, so they bound only that mechanism.
+A 15 mV sigma offset would need a differential below about 80 mV to reach
+1e-6, against 275 mV at code 0 at the slowest corner.
+
+The model's error against the transistors' differential in the same runs is
+in section 4, and doc/plots/model_vs_transistors.png plots each read.
+
+7. Runs
+=======
+
+The figures of this datasheet come from the runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Run
+     - Command
+     - Figures
+   * - Sign-off run at e7a3ce6
+     - ``signoff run signoff/sram.toml`` in a fresh clone (CI); the circuits,
+       macro and benches of sections 3 to 5.1 have not changed since
+     - Sections 3, 4 (transistor rows), 5.1, 8
+   * - Timing core sign-off at e7a3ce6
+     - ``signoff run signoff/timing_core.toml`` in the same CI run
+     - Section 9
+   * - Model bench, each corner
+     - ``signoff sim signoff/sram.toml model --corner C`` of this revision
+     - Sections 4 (model rows) and 6, doc/plots/model_vs_transistors.png
+   * - Logic bench
+     - ``build/venv/bin/python benches/logic.py`` of this revision, as the
+       command bench ``logic``
+     - Section 4 (trim-search rows), 5.2
+   * - Flow bench
+     - ``signoff sim`` of the command bench ``flow`` of this revision
+     - Section 4 (slack and violation rows), 5.2
+
+The plots in doc/plots are drawn by ``make plots`` (tools/plot_datasheet.py,
+tools/plot_read.py and tools/plot_layout.py) from these runs, and each names
+its run in a footer.
+
+8. Read energy
+==============
+
+The energy bench reads at tt, at code 1, with every input switching, and
+integrates the supply current over one read cycle. It gives 4.28 pJ per access
+in the sign-off run at commit e7a3ce6, above the 2.0 pJ limit. The split by
+block (``make energy-split``) and the four attempts to reduce it are recorded
+in the design notes, section 2, where the floors of the parts with the drawn
+cells add to 2.13 pJ.
+
+9. Timing core layout
+=====================
+
+The bitcell, the replica column, the wordline driver and the sense amplifier
+are drawn by Magic Tcl scripts under the kit's ordinary logic rules and pass
+`signoff run signoff/timing_core.toml`: zero DRC errors, an LVS match on each
+cell, and an offset sigma of 9.92 mV at worst (ff_hot) over 40 samples of the
+extracted sense amplifier alone. The cells and their areas are listed below.
+
+==============  ===========  =========================================================
+Cell            Area (um2)   Layout
+==============  ===========  =========================================================
+bitcell         13.7         2.42 x 4.62 um pitch, doc/plots/layout_bitcell.png
+replica_column  850          sixteen replica cells and 36 held-off cells,
+                             doc/plots/layout_replica_column.png
+wl_driver       33.5         doc/plots/layout_wl_driver.png
+sense_amp       115          common-centroid input pair (D A B B A D),
+                             doc/plots/layout_sense_amp.png
+==============  ===========  =========================================================
+
+10. Rows not met
+================
+
+The rows below are not met and stand in signoff/pending with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 44
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - Read energy per access, tt
+     - 2.0 pJ max
+     - 4.28 pJ
+     - Four attempts are recorded in the design notes, section 2. With the
+       drawn cells, the floors of the parts add to 2.13 pJ, above the limit.
+
+One planted fault is a listed miss rather than a row: a dummy-wordline riser
+drawn on poly moves the sense-enable span at tt only from 2.56 to 1.69, above
+the 1.6 limit, so se_span does not catch it. A second layout slip, which ties
+two replica rows to their rails, brings the span to 1.50 and is caught.

@@ -1,0 +1,15 @@
+# ==============================================================================
+# post_cts.tcl -- port budgets and timing repair after the clock tree
+# ==============================================================================
+
+set ::clock_tree_built 1
+source $::env(TRIM_SEARCH_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+set_placement_padding -global \
+  -left $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT) \
+  -right $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT)
+detailed_placement
+check_placement -verbose

@@ -57,7 +57,10 @@ registers.
 ## 3. Results
 
 Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
-clone (the CI run of commit b67a498), at trim code 1 unless a code is named. The
+clone (the CI run of commit e7a3ce6; the circuits have not changed since), at
+trim code 1 unless a code is named. The model, trim-search and flow figures
+come from single runs of their benches at this revision, named in the
+datasheet, doc/datasheet.rst, section 7. The
 bitcell, the replica column, the wordline driver and the sense amplifier are
 simulated from their extracted layouts and the other cells from their
 schematics. The corners are those of the specification: tt (1.8 V, 27 C),
@@ -78,7 +81,14 @@ The specification's rows are summarised first.
 | Read energy per access | 2.0 pJ max | 4.28 pJ (not met) | energy, tt |
 | Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | 9.92 mV | offset, ff_hot |
 | Read static noise margin, lowest of 40 samples, schematic | 100 mV min | 276 mV | snm, sf_hot |
+| Model against transistors, differential at sense-enable | 15 % max | 9.79 % | model, tt (6.3 to 8.2 % elsewhere) |
+| Trim-search bench, failed checks | 0 | 0 | logic |
+| Trim search after reset, unknown outputs | 0 | 0 | logic |
+| Trim search, worst setup slack, slow and fast libraries, 5 % derate | 0 ns min | 1.74 ns | flow |
+| Trim search, worst hold slack, slow and fast libraries, 5 % derate | 0 ns min | 0.19 ns | flow |
+| Trim search, routing and DRC violations | 0 | 0 | flow |
 | Read access at typical (stretch) | 3.0 ns max | 1.27 ns | words, tt |
+| Modelled read-failure probability, searched code (stretch) | 1e-6 max | 5.1e-99 | model, ss_cold |
 
 The project's own rows are listed below.
 
@@ -122,17 +132,28 @@ alone. The cells' areas are listed below.
 | wl_driver | 33.5 |
 | sense_amp | 115 |
 
-A timed read of the words bench at tt in that run is shown in
-`doc/plots/read_tt.png`, and the drawn cells in `doc/plots/layout_*.png`, both
-drawn by `make plots`. Rows not met, and parts not built yet, are listed in
-`signoff/pending`. The write margin at ss_cold (3-sigma point 629 ps, same CI
-run) moved out of CI for its run time and is `make write-margin-ss`.
+The datasheet, `doc/datasheet.rst`, gives the ports, timing, every row per
+corner, the trim search, the read-failure probability per code and the
+layout. Its plots in `doc/plots` (read waveform, trim codes, model against
+transistors, offset histogram, SNM butterfly and the drawn cells) are drawn by
+`make plots`. Rows not met are listed in `signoff/pending`. The write margin at ss_cold (3-sigma point 629 ps, in the CI run
+of b67a498) moved out of CI for its run time and is `make write-margin-ss`.
 
 ## 4. Use
 
 The project needs the sign-off tool `signoff`, installed on the machine, along
-with ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`. The last line
-of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+with ngspice, xschem, Magic, Icarus Verilog, Yosys and OpenROAD, the stock
+OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under
+`$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest, cocotb) are
+installed from requirements.txt. The last line of `signoff run` is its
+verdict, and only SIGNOFF PASS is signed off.
+
+CI (`.ci/run`) installs the Python packages, builds everything, runs
+`make test` and prints `signoff/pending`. It took 46 minutes on 8 cores at
+e7a3ce6. This revision adds the model bench at five corners, the trim-search
+and flow benches and three faults, about 70 core-minutes more, and sign-off
+runs at most as many simulations at once as the free memory allows at 3.3 GB
+each (7 on a 24 GB machine).
 
 The make targets are listed below.
 
@@ -143,7 +164,8 @@ The make targets are listed below.
 | `make layout` | Draws the timing core into build/layout with Magic |
 | `make energy-split` | Runs the energy bench at tt with each part of the macro on a supply of its own (outside CI) |
 | `make crossings` | Runs each block's shortest bench at the corners where the ranges cross (outside CI) |
-| `make plots` | Draws the read plot from the last words run at tt and the layout pictures |
+| `make plots` | Draws the datasheet plots from the last sign-off run and the layout pictures |
+| `make model-case` | Writes the trim-search bench's corner file from the last model run at ss_cold |
 
 ## 5. Layout of the repository
 
@@ -154,8 +176,11 @@ The folders of the repository are listed below.
 | cells/ | Leaf cells, one a file: the bitcell schematic (xschem) and hand-written SPICE for the rest |
 | layout/ | Magic Tcl scripts of the timing core: bitcell, replica column, wordline driver and sense amplifier |
 | macro/ | Hand-written column, slice, wordline, array edge, periphery and top level, with the wire that lies outside drawn cells |
-| benches/ | ngspice testbenches and their Python read-out |
+| benches/ | ngspice testbenches and their Python read-out; the trim search's cocotb bench and reset test in benches/logic |
+| model/ | Python model of the differential at sense-enable and the read-failure probability, with its decks |
+| rtl/ | trim_search.sv, the production-test trim search |
+| flow/ | Stock OpenROAD flow settings, constraints and the flow bench |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests of the read-out, the schedules and the macro netlists; planted faults in tests/faults |
-| tools/ | Bench and energy-split generators, plots |
-| doc/ | Design review record, design notes and plots |
+| tools/ | Bench, energy-split and corner-file generators, plots |
+| doc/ | Datasheet, design review record, design notes and plots |
