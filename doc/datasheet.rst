@@ -81,16 +81,16 @@ within one loop from any power-up state.
 
 The timing figures below come from the words bench (one word in every row
 written and read back from power-up, every q bit toggling on every read) in
-the sign-off run of the macro at commit e7a3ce6, at trim code 1. The benches
+the sign-off run at commit 422d12c, at trim code 1. The benches
 ran with a 5 ns clock and moved every input 0.2 ns after the rising edge.
 
-==================================  ========  ========  ========  ========  ========
-Figure                              tt        ss_cold   ff_hot    sf_hot    fs_cold
-==================================  ========  ========  ========  ========  ========
-Read access, clock to q (ns)        1.27      2.00      0.99      1.52      1.58
-Bitline differential, smallest (mV) 411       343       358       349       381
-Wordline at sense-enable (% vdd)    99.9      100.5     96.3      98.2      101.1
-==================================  ========  ========  ========  ========  ========
+====================================  ========  ========  ========  ========  ========
+Figure                                tt        ss_cold   ff_hot    sf_hot    fs_cold
+====================================  ========  ========  ========  ========  ========
+Read access, clock to q (ns)          1.27      2.00      0.99      1.52      1.58
+Bitline differential, smallest (mV)   411       343       358       349       381
+Wordline at sense-enable (% vdd)      99.9      100.5     96.3      98.2      101.1
+====================================  ========  ========  ========  ========  ========
 
 The clock period and input hold time above are those of the benches. A
 shorter period or a smaller hold time has not been characterised.
@@ -100,9 +100,8 @@ shorter period or a smaller hold time has not been characterised.
 
 Each row of the specification is listed below with its limit and its result
 at each corner where it is judged. Unless a row says otherwise, the figures
-come from transistors at trim code 1 in the sign-off run at commit e7a3ce6;
-the model, trim-search and flow rows come from their benches in the runs
-named in section 7.
+come from transistors at trim code 1, and the model, trim-search and flow
+rows from their benches, all in the sign-off run at commit 422d12c.
 
 .. list-table::
    :header-rows: 1
@@ -299,16 +298,16 @@ lowest samples.
 The code sets how many of the replica column's sixteen cells discharge the
 dummy bitline. Every row of the specification uses code 1. The sense-enable
 delay below is measured from the internal clock to sense-enable at half
-supply, by the trim bench in the sign-off run at commit e7a3ce6.
+supply, by the trim bench in the sign-off run at commit 422d12c.
 
-====  ============  ======  =======  ======  ======  =======
-Code  Replica cells tt      ss_cold  ff_hot  sf_hot  fs_cold
-====  ============  ======  =======  ======  ======  =======
-0     16            580 ps  865 ps   462 ps  697 ps  710 ps
-1     10            629 ps  950 ps   496 ps  752 ps  767 ps
-2     3             875 ps  1461 ps  669 ps  1051 ps 1082 ps
-3     1             1482 ps 2696 ps  1181 ps 2116 ps 1817 ps
-====  ============  ======  =======  ======  ======  =======
+====  =============  =======  =======  =======  =======  =======
+Code  Replica cells  tt       ss_cold  ff_hot   sf_hot   fs_cold
+====  =============  =======  =======  =======  =======  =======
+0     16             580 ps   865 ps   462 ps   697 ps   710 ps
+1     10             629 ps   950 ps   496 ps   752 ps   767 ps
+2     3              875 ps   1461 ps  669 ps   1051 ps  1082 ps
+3     1              1482 ps  2696 ps  1181 ps  2116 ps  1817 ps
+====  =============  =======  =======  =======  =======  =======
 
 The plot doc/plots/trim_codes.png shows these delays beside the model's
 differential at each code (section 6).
@@ -368,8 +367,8 @@ ss_cold for the code under test, scaled by the cell's current factor, and
 offset the die's amplifier offset for that bit. Its 18 cases cover a first
 pass at each code, only code 3 passing, no code passing, one weak word, a
 code that passes after a failing one, and seeded random dies. An Icarus reset
-test starts from unknown inputs and checks every output after reset. In the
-run of the logic bench named in section 7 both gave 0 failures.
+test starts from unknown inputs and checks every output after reset. Both
+gave 0 failures.
 
 The stock OpenROAD flow builds the block with sky130_fd_sc_hd at a 5 ns clock,
 with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a
@@ -400,7 +399,7 @@ search keeps on the nominal die, which passes at code 0 and so keeps code 1.
 
 The table below gives the model's smallest differential at each code and the
 probability that one read of all 256 bits fails, from the model bench at each
-corner in the runs named in section 7.
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -474,39 +473,29 @@ The figures of this datasheet come from the runs below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 40 32
+   :widths: 30 70
 
    * - Run
-     - Command
      - Figures
-   * - Sign-off run at e7a3ce6
-     - ``signoff run signoff/sram.toml`` in a fresh clone (CI); the circuits,
-       macro and benches of sections 3 to 5.1 have not changed since
-     - Sections 3, 4 (transistor rows), 5.1, 8
-   * - Timing core sign-off at e7a3ce6
-     - ``signoff run signoff/timing_core.toml`` in the same CI run
+   * - ``signoff run signoff/sram.toml`` at commit 422d12c, in a fresh clone
+       (CI, 61 minutes on 8 cores)
+     - Sections 3 to 6 and 8, and every plot but the layouts
+   * - ``signoff run signoff/timing_core.toml`` in the same CI run
      - Section 9
-   * - Model bench, each corner
-     - ``signoff sim signoff/sram.toml model --corner C`` of this revision
-     - Sections 4 (model rows) and 6, doc/plots/model_vs_transistors.png
-   * - Logic bench
-     - ``build/venv/bin/python benches/logic.py`` of this revision, as the
-       command bench ``logic``
-     - Section 4 (trim-search rows), 5.2
-   * - Flow bench
-     - ``signoff sim`` of the command bench ``flow`` of this revision
-     - Section 4 (slack and violation rows), 5.2
+   * - ``signoff run signoff/sram.toml`` at commit b67a498, and
+       ``make write-margin-ss``
+     - The write margin at ss_cold in section 4
 
 The plots in doc/plots are drawn by ``make plots`` (tools/plot_datasheet.py,
-tools/plot_read.py and tools/plot_layout.py) from these runs, and each names
-its run in a footer.
+tools/plot_read.py and tools/plot_layout.py) from the sign-off run, and each
+of the datasheet's plots names its run in a footer.
 
 8. Read energy
 ==============
 
 The energy bench reads at tt, at code 1, with every input switching, and
 integrates the supply current over one read cycle. It gives 4.28 pJ per access
-in the sign-off run at commit e7a3ce6, above the 2.0 pJ limit. The split by
+in the sign-off run at commit 422d12c, above the 2.0 pJ limit. The split by
 block (``make energy-split``) and the four attempts to reduce it are recorded
 in the design notes, section 2, where the floors of the parts with the drawn
 cells add to 2.13 pJ.

@@ -2,9 +2,9 @@
 .. design_notes.rst -- design failures met, with cause and fix
 .. ==============================================================================
 
-=====================
+=======================
 poise_sram design notes
-=====================
+=======================
 
 1. Circuit failures
 ===================
@@ -463,6 +463,15 @@ ss_cold half of the write-margin bench left CI for ``make write-margin-ss``
 leaves about 250 core-minutes. On a two-core machine that is still about two
 hours, at the CI limit.
 
+The model bench (about 6 minutes and up to 3.2 GB a corner), the logic and
+flow benches and three more faults came next. The CI run of commit 422d12c in
+a fresh clone took 61 minutes on eight cores with at most seven simulations at
+once: 34 minutes for the rows, 26 for the faults, of which the model bench
+under the equalizer fault ran its five corners one after another, and a
+minute for the timing core. On a two-core machine the run would pass the
+two-hour limit. The words bench at the tighter tolerance (104 core-minutes)
+and the serial model runs of the fault are the places to cut.
+
 4. Crossings
 ============
 
@@ -580,7 +589,7 @@ t_se - t_skew. The attempts on the row are listed below.
      - -7.5 %
 
 Attempt 4 stands: 9.79 % at tt, 7.52 % at ss_cold, 6.34 % at ff_hot, 7.58 %
-at sf_hot and 8.22 % at fs_cold (model bench of this revision at each corner).
+at sf_hot and 8.22 % at fs_cold (sign-off run at commit 422d12c).
 The model is low at every corner by 20 to 40 mV, and all of that comes from
 t_dbl, which it puts 7 % short of the read's (102 against 111 ps at tt). The
 dummy wordline's edge is taken where the dummy row enters the replica column,

@@ -40,8 +40,9 @@ from its extracted layout in every bench of the macro.
 
 ## 2. Ports
 
-The macro's ports are listed below. All inputs are captured by positive-edge
-registers.
+The macro's ports are listed below. All inputs but the trim pins are captured
+by positive-edge registers. The trim pins drive the replica decode directly,
+so they must be static while cen is low.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -57,10 +58,8 @@ registers.
 ## 3. Results
 
 Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
-clone (the CI run of commit e7a3ce6; the circuits have not changed since), at
-trim code 1 unless a code is named. The model, trim-search and flow figures
-come from single runs of their benches at this revision, named in the
-datasheet, doc/datasheet.rst, section 7. The
+clone (the CI run of commit 422d12c), at trim code 1 unless a code is named.
+The
 bitcell, the replica column, the wordline driver and the sense amplifier are
 simulated from their extracted layouts and the other cells from their
 schematics. The corners are those of the specification: tt (1.8 V, 27 C),
@@ -149,11 +148,12 @@ installed from requirements.txt. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs
-`make test` and prints `signoff/pending`. It took 46 minutes on 8 cores at
-e7a3ce6. This revision adds the model bench at five corners, the trim-search
-and flow benches and three faults, about 70 core-minutes more, and sign-off
-runs at most as many simulations at once as the free memory allows at 3.3 GB
-each (7 on a 24 GB machine).
+`make test` and prints `signoff/pending`. At 422d12c it took 61 minutes on 8
+cores in a fresh clone: 34 minutes for the rows of signoff/sram.toml, 26 for
+its five planted faults (the model bench under the equalizer fault runs its
+five corners one after another) and about a minute for the timing core. That
+is twice the 30 minutes aimed at. Sign-off runs at most as many simulations
+at once as the free memory allows at 3.3 GB each (7 on a 24 GB machine).
 
 The make targets are listed below.
 
