@@ -374,8 +374,9 @@ The stock OpenROAD flow builds the block with sky130_fd_sc_hd at a 5 ns clock,
 with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a
 5 % derate. q is taken as valid from 0.5 ns to 2.5 ns after the clock (the
 words bench's fastest and slowest access with 0.5 ns of margin), and the
-outputs as needed 1.0 ns before the next edge. The result is 222 cells on
-a die of about 5,600 um2, with the slacks and violation count of section 4.
+outputs as needed 1.0 ns before the next edge. The flow's final report in
+the same run gives 222 standard cells besides fill on a die of 5,573 um2,
+with the slacks and violation count of section 4.
 
 6. Read-failure probability
 ===========================

@@ -594,7 +594,15 @@ The model is low at every corner by 20 to 40 mV, and all of that comes from
 t_dbl, which it puts 7 % short of the read's (102 against 111 ps at tt). The
 dummy wordline's edge is taken where the dummy row enters the replica column,
 so its delay inside the drawn column is not in the model, which is the likely
-cause.
+cause. A second gap is in the dummy bitline's capacitance deck, whose
+control has its outputs open, so det rises without the sense-enable driver's
+input as its load.
+
+Two decks repeat what the macro already has. bitline_cap.sp writes out the
+column of macro/column.sp without its precharge cell (cells and the 0.5 fF
+wire), and read.sp repeats the supply, macro, load and input-buffer block that
+tools/gen_benches.py writes into the words and quick decks. A change to
+either source must be carried into these decks by hand.
 
 With the equalizer left on (tests/faults/equalizer_on.patch) the read at tt
 gives 302 mV while the model stays at 370 mV, an error of 22.8 % (model bench

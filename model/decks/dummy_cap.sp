@@ -3,8 +3,9 @@ poise_sram dummy bitline capacitance
 * dummy_cap.sp -- dummy bitline capacitance from a known current
 * ==============================================================================
 * The dummy row is low and the replica cells are off. The control is present
-* for its detector, which loads the dummy bitline, and its own outputs are
-* left to their loads.
+* for its detector, which loads the dummy bitline. Its outputs are left open,
+* so det lacks the sense-enable driver's input here, which changes the
+* detector's feedback onto the dummy bitline as det rises.
 
 .include macro/array_edge.sp
 
