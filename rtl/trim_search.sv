@@ -93,7 +93,9 @@ module trim_search (
             cen <= 1'b1;
             wen <= 1'b1;
 
-            if (read_sampled && (q_sampled != expect_sampled))
+            // Case inequality, so that an output left floating counts as a
+            // failure in simulation.
+            if (read_sampled && (q_sampled !== expect_sampled))
                 mismatch <= 1'b1;
 
             case (state)

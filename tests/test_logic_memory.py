@@ -101,6 +101,28 @@ def test_memory_records_wrong_read():
     assert [access.kind for access in memory.accesses] == ["write", "write", "read", "read", "read"]
 
 
+
+def test_floating_outputs_read_unknown_and_fail():
+    die = Die.nominal().with_floating({1})
+    memory = MacroMemory(die, DV_V)
+    memory.write(0, 0b0000, 1)
+    assert memory.read(0, 1) is None
+    assert memory.read(0, 2) == 0b0000
+    assert memory.wrong_reads == [(1, 1, 0)]
+    assert expected_result(die, DV_V) == (1, False)
+    assert expected_result(Die.nominal().with_floating({0, 1}), DV_V) == (3, False)
+    assert expected_result(Die.nominal().with_floating(range(4)), DV_V) == (3, True)
+
+
+def test_floating_codes_outside_range_raise():
+    with pytest.raises(ValueError):
+        Die.nominal().with_floating({4})
+
+
+def test_floating_survives_offset_and_factor():
+    die = Die.nominal().with_floating({0}).with_offset(2, 0.01).with_factor(3, 1, 0.9)
+    assert die.floating == frozenset({0})
+
 # ------------------------------------------------------------------------------
 # Case file
 # ------------------------------------------------------------------------------

@@ -79,8 +79,9 @@ def read_case_file(path):
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Die:
-    offsets: np.ndarray
-    factors: np.ndarray
+    offsets:  np.ndarray
+    factors:  np.ndarray
+    floating: frozenset = frozenset()
 
     def __post_init__(self):
         offsets = np.array(self.offsets, dtype=float)
@@ -91,8 +92,12 @@ class Die:
             raise ValueError(f"factors must be {WORDS} by {BITS} finite values")
         if np.any(factors <= 0):
             raise ValueError("current factors must be positive")
+        floating = frozenset(self.floating)
+        if not floating <= set(range(CODES)):
+            raise ValueError(f"floating codes must lie in 0 to {CODES - 1}")
         object.__setattr__(self, "offsets", offsets)
         object.__setattr__(self, "factors", factors)
+        object.__setattr__(self, "floating", floating)
 
     @classmethod
     def nominal(cls):
@@ -108,12 +113,16 @@ class Die:
     def with_offset(self, bit, volts):
         offsets = self.offsets.copy()
         offsets[bit] = volts
-        return Die(offsets, self.factors)
+        return Die(offsets, self.factors, self.floating)
 
     def with_factor(self, word, bit, factor):
         factors = self.factors.copy()
         factors[word, bit] = factor
-        return Die(self.offsets, factors)
+        return Die(self.offsets, factors, self.floating)
+
+    # A die whose read outputs float (an open sense path) at these codes.
+    def with_floating(self, codes):
+        return Die(self.offsets, self.factors, frozenset(codes))
 
 
 # ------------------------------------------------------------------------------
@@ -137,7 +146,8 @@ def failing_words(die, dv):
 
 
 def predicted_passes(die, dv_v):
-    return [not failing_words(die, dv) for dv in dv_v]
+    return [code not in die.floating and not failing_words(die, dv)
+            for code, dv in enumerate(dv_v)]
 
 
 def first_pass(passes):
@@ -184,6 +194,9 @@ class MacroMemory:
         stored = self.words[word]
         if stored is None:
             q = None
+        elif code in self.die.floating:
+            q = None
+            self.wrong_reads.append((len(self.accesses), code, word))
         else:
             q = read_word(self.die, self.dv_v[code], word, stored)
             if q != stored:

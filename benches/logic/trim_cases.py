@@ -84,6 +84,10 @@ def build_cases(dv_v):
     add("pass_after_fail_last_word", Search(weak(63, 0, 0), 1, 63))
     add("weak_cell_first_word", Search(weak(0, 3, 2), 3, 0))
 
+    # Outputs left unknown must count as failures, not as a match.
+    add("floating_below_2", Search(quiet.with_floating({0, 1}), 2))
+    add("floating_always", Search(quiet.with_floating(range(CODES)), None))
+
     # restart after no pass
     add("restart_after_no_pass",
         Search(quiet.with_offset(2, 1.5 * dv3), None),
