@@ -189,27 +189,7 @@ def access_times(cycles, waves, edges, following, level):
 
 
 def sense_margins(cycles, waves, edges, following, level):
-    time = waves["time"]
-    margins = {}
-    for index, cycle in enumerate(cycles):
-        if cycle.kind != "read":
-            continue
-        for bit in range(schedule.BITS):
-            sense = f"se{bit}"
-            instant = first_crossing(time, waves[sense], level, edges[index], following[index])
-            if instant is None:
-                raise ReadoutError(
-                    f"cycle {index}: {sense} does not rise through {level:.3f} V between "
-                    f"the clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
-            true = np.interp(instant, time, waves[f"bl{bit}"])
-            complement = np.interp(instant, time, waves[f"blb{bit}"])
-            difference = true - complement
-            if not cycle.expect >> bit & 1:
-                difference = -difference
-            margins[(index, bit)] = float(difference)
-    if not margins:
-        raise ReadoutError("the schedule has no read")
-    return margins
+    return differential_at_sense(cycles, waves, waves, "bl", "blb", edges, following, level)
 
 
 def wordline_levels(cycles, waves, wordlines, edges, following, level):
@@ -233,6 +213,126 @@ def wordline_levels(cycles, waves, wordlines, edges, following, level):
     return levels
 
 
+def rise_time(time, values, low, high, start, stop):
+    """Time from the first rise through low to the next rise through high."""
+    begin = first_crossing(time, values, low, start, stop)
+    if begin is None:
+        return None
+    end = first_crossing(time, values, high, begin, stop)
+    return None if end is None else end - begin
+
+
+def load_ratios(cycles, timing, wordlines, edges, following, vdd):
+    """10 to 90 % rise of the dummy wordline at the replica cells and of the
+    sense-enable net at the far slice, each over the selected wordline's at
+    the far slice, for every read."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    ratios = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        window = (edges[index], following[index])
+        rises = {}
+        for name, source, vector in (("wordline", wordlines, "wl3"),
+                                     ("dummy wordline", timing, "dwl"),
+                                     ("sense-enable", timing, "sef")):
+            rise = rise_time(source["time"], source[vector], low, high, *window)
+            if rise is None or rise <= 0:
+                raise ReadoutError(
+                    f"cycle {index}: the {name} ({vector}) does not rise from 10 to 90 % "
+                    f"between the clock edges at {window[0]:.3f} and {window[1]:.3f} ns")
+            rises[vector] = rise
+        ratios[index] = (rises["dwl"] / rises["wl3"], rises["sef"] / rises["wl3"])
+    if not ratios:
+        raise ReadoutError("the schedule has no read")
+    return ratios
+
+
+def farthest_from_one(ratios):
+    """The ratio that lies farthest from 1 on a log scale."""
+    ratios = list(ratios)
+    if not ratios:
+        raise ReadoutError("no ratio to judge")
+    return max(ratios, key=lambda ratio: abs(np.log(ratio)))
+
+
+def differential_at_sense(cycles, sense_waves, pair_waves, true_name, complement_name,
+                          edges, following, level):
+    """Pair differential toward the expected bit when each bit's sense-enable
+    crosses level, for every read and bit."""
+    margins = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        for bit in range(schedule.BITS):
+            sense = f"se{bit}"
+            instant = first_crossing(sense_waves["time"], sense_waves[sense], level,
+                                     edges[index], following[index])
+            if instant is None:
+                raise ReadoutError(
+                    f"cycle {index}: {sense} does not rise through {level:.3f} V between "
+                    f"the clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
+            true = np.interp(instant, pair_waves["time"], pair_waves[f"{true_name}{bit}"])
+            complement = np.interp(instant, pair_waves["time"],
+                                   pair_waves[f"{complement_name}{bit}"])
+            difference = true - complement
+            if not cycle.expect >> bit & 1:
+                difference = -difference
+            margins[(index, bit)] = float(difference)
+    if not margins:
+        raise ReadoutError("the schedule has no read")
+    return margins
+
+
+def precharge_levels(cycles, timing, columns, edges, following, level):
+    """Lowest line of the selected column pairs when precharge ends (pre_b
+    rising through level) at the start of every read."""
+    levels = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        instant = first_crossing(timing["time"], timing["pre"], level,
+                                 edges[index] - 0.5, following[index])
+        if instant is None:
+            raise ReadoutError(
+                f"cycle {index}: precharge (pre) does not end between the clock edges "
+                f"at {edges[index]:.3f} and {following[index]:.3f} ns")
+        lines = [f"{line}{bit}_{cycle.group}" for bit in range(schedule.BITS)
+                 for line in ("bl", "blb")]
+        levels[index] = min(float(np.interp(instant, columns["time"], columns[name]))
+                            for name in lines)
+    if not levels:
+        raise ReadoutError("the schedule has no read")
+    return levels
+
+
+def wordline_falls(cycles, waves, wordlines, edges, following, level):
+    """Sense-enable at the far slice rising through level and the selected
+    wordline at the far slice falling through it, from the clock edge, for
+    every read."""
+    bit = schedule.BITS - 1
+    instants = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        window = (edges[index], following[index])
+        sense = first_crossing(waves["time"], waves[f"se{bit}"], level, *window)
+        rise = first_crossing(wordlines["time"], wordlines["wl3"], level, *window)
+        fall = None
+        if rise is not None:
+            fall = first_crossing(wordlines["time"], wordlines["wl3"], level,
+                                  rise, window[1], rising=False)
+        if sense is None or fall is None:
+            missing = f"se{bit} does not rise" if sense is None else "wl3 does not fall"
+            raise ReadoutError(
+                f"cycle {index}: {missing} through {level:.3f} V between the clock "
+                f"edges at {window[0]:.3f} and {window[1]:.3f} ns")
+        instants[index] = (sense - edges[index], fall - edges[index])
+    if not instants:
+        raise ReadoutError("the schedule has no read")
+    return instants
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -249,7 +349,7 @@ def environment_number(name):
     return value
 
 
-def figures(bench, quarter, waves, vdd, wordlines=None):
+def figures(bench, quarter, waves, vdd, wordlines=None, timing=None, columns=None):
     plan = schedule.build(bench, quarter)
     cycles = plan.cycles
     level = vdd / 2
@@ -271,6 +371,26 @@ def figures(bench, quarter, waves, vdd, wordlines=None):
             raise ReadoutError("the words bench needs its wordline waveforms")
         levels = wordline_levels(cycles, waves, wordlines, edges, following, level)
         results["wl_at_se_pct"] = 100 * min(levels.values()) / vdd
+        if timing is None or columns is None:
+            raise ReadoutError("the words bench needs its timing and column waveforms")
+
+        ratios = load_ratios(cycles, timing, wordlines, edges, following, vdd)
+        results["load_match_dwl"] = farthest_from_one(dwl for dwl, _ in ratios.values())
+        results["load_match_se"] = farthest_from_one(se for _, se in ratios.values())
+
+        latch = differential_at_sense(cycles, waves, timing, "sa", "sb",
+                                      edges, following, level)
+        results["dv_latch_mv"] = min(latch.values()) * 1e3
+
+        precharge = precharge_levels(cycles, timing, columns, edges, following, level)
+        results["precharge_level_pct"] = 100 * min(precharge.values()) / vdd
+
+        falls = wordline_falls(cycles, waves, wordlines, edges, following, level)
+        latest = max(falls, key=lambda index: falls[index][1] - falls[index][0])
+        sense, fall = falls[latest]
+        results["wl_fall_lag_ps"] = (fall - sense) * 1e3
+        results["t_se_far_ns"] = sense
+        results["t_wl_fall_ns"] = fall
     return results
 
 
@@ -302,11 +422,15 @@ def main(argv=None):
             quarter = int(value)
 
         waves = load_waveforms(Path(folder) / schedule.DATA_FILE[bench])
-        wordlines = None
+        wordlines = timing = columns = None
         if bench in ("words", "quick"):
             wordlines = load_waveforms(Path(folder) / schedule.WORDLINE_FILE,
                                        schedule.WORDLINE_VECTORS)
-        results = figures(bench, quarter, waves, vdd, wordlines)
+            timing = load_waveforms(Path(folder) / schedule.TIMING_FILE,
+                                    schedule.TIMING_VECTORS)
+            columns = load_waveforms(Path(folder) / schedule.COLUMN_FILE,
+                                     schedule.COLUMN_VECTORS)
+        results = figures(bench, quarter, waves, vdd, wordlines, timing, columns)
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,12 @@ PERIOD_NS = {"words": 5.0, "pattern": 4.0, "quick": 5.0}
 DATA_FILE = {"words": "words.data", "pattern": "pattern.data", "quick": "quick.data"}
 WORDLINE_FILE = "wordlines.data"
 WORDLINE_VECTORS = ("time", "wl0", "wl3")
+TIMING_FILE = "timing.data"
+TIMING_VECTORS = ("time", "dwl", "sef", "pre",
+                  "sa0", "sb0", "sa1", "sb1", "sa2", "sb2", "sa3", "sb3")
+COLUMN_FILE = "columns.data"
+COLUMN_VECTORS = ("time",) + tuple(f"{line}{bit}_{group}" for bit in range(4)
+                                   for group in range(4) for line in ("bl", "blb"))
 
 VECTORS = ("time", "clk", "q0", "q1", "q2", "q3", "se0", "se1", "se2", "se3",
            "bl0", "blb0", "bl1", "blb1", "bl2", "blb2", "bl3", "blb3")
@@ -104,9 +110,10 @@ def words_schedule():
     writes = []
     for row in range(ROWS):
         writes.append(write(row, row % 4, 0b1010 if row % 2 == 0 else 0b0101))
-    for row in range(ROWS):
-        writes.append(write(row, (row % 4 + 2) % 4, row))
+    # The first read follows a write to another group, so a disturb of the
+    # read row's word in the written group shows at (5, 3).
     writes.append(write(0, 1, 0b0001))
+    writes.append(write(5, 3, 0b1011))
     writes.append(write(0, 3, 0b0100))
 
     contents = {(cycle.row, cycle.group): cycle.data for cycle in writes}
@@ -116,8 +123,7 @@ def words_schedule():
 
     reads = [read_back(5, 1)]
     reads += [read_back(row, row % 4) for row in range(ROWS)]
-    reads += [read_back(row, (row % 4 + 2) % 4) for row in range(ROWS)]
-    reads += [read_back(0, 1), read_back(0, 3)]
+    reads += [read_back(0, 1), read_back(5, 3), read_back(0, 3)]
 
     accesses = writes + reads
     body = with_idles(accesses, adjacent=len(writes) - 1)

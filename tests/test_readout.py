@@ -52,6 +52,11 @@ class Bench:
         self.no_se = set()
         self.q_words = {}
         self.wl_fall = {}
+        self.dwl_ramp = {}
+        self.sef_ramp = {}
+        self.latch = {}
+        self.deficit = {}
+        self.no_precharge_end = set()
 
     def waves(self):
         stop = self.edges[-1] + self.period
@@ -116,6 +121,53 @@ class Bench:
         for bit, (true, complement) in enumerate(lines):
             waves[f"bl{bit}"] = true.sample(time)
             waves[f"blb{bit}"] = complement.sample(time)
+        waves.update(self.timing_waves(time))
+        return waves
+
+    # Dummy wordline, sense-enable net, precharge, latch nodes and columns.
+    # Ramps are centred on the 10 ps grid, so each 10 to 90 % rise is exactly
+    # 0.8 of the ramp's width.
+    def timing_waves(self, time):
+        waves = {}
+        dummy, sense_net, precharge = Trace(0.0), Trace(0.0), Trace(0.0)
+        latch = [(Trace(VDD), Trace(VDD)) for _ in range(schedule.BITS)]
+        columns = {name: Trace(VDD) for name in schedule.COLUMN_VECTORS[1:]}
+        for index, cycle in enumerate(self.cycles):
+            edge = self.edges[index]
+            release = edge + 0.6 * self.period
+            if index not in self.no_precharge_end:
+                precharge.ramp(edge + 0.1, VDD)
+                precharge.ramp(release, 0.0)
+            if cycle.kind != "read":
+                continue
+            width = self.dwl_ramp.get(index, RAMP)
+            dummy.move(edge + 0.2, edge + 0.2 + width, VDD)
+            dummy.ramp(release, 0.0)
+            width = self.sef_ramp.get(index, RAMP)
+            sense_net.move(edge + 0.5, edge + 0.5 + width, VDD)
+            sense_net.ramp(release, 0.0)
+            delay = self.se_delay.get(index, 0.8)
+            for bit, (true, complement) in enumerate(latch):
+                margin = self.latch.get((index, bit), 0.09)
+                high = bool(cycle.expect >> bit & 1) == (margin > 0)
+                falling = complement if high else true
+                falling.move(edge, edge + 2 * delay, VDD - 2 * abs(margin))
+                falling.ramp(release, VDD)
+            for bit in range(schedule.BITS):
+                for line in ("bl", "blb"):
+                    lowered = self.deficit.get((index, bit, line), 0.0)
+                    if lowered:
+                        trace = columns[f"{line}{bit}_{cycle.group}"]
+                        trace.move(edge - 1.0, edge - 0.99, VDD - lowered)
+                        trace.move(edge + 0.5, edge + 0.51, VDD)
+        waves["dwl"] = dummy.sample(time)
+        waves["sef"] = sense_net.sample(time)
+        waves["pre"] = precharge.sample(time)
+        for bit, (true, complement) in enumerate(latch):
+            waves[f"sa{bit}"] = true.sample(time)
+            waves[f"sb{bit}"] = complement.sample(time)
+        for name, trace in columns.items():
+            waves[name] = trace.sample(time)
         return waves
 
     def timing(self, waves=None):
@@ -143,6 +195,8 @@ def write_data(path, waves, vectors=schedule.VECTORS):
 def write_words(folder, waves):
     write_data(folder / "words.data", waves)
     write_data(folder / schedule.WORDLINE_FILE, waves, schedule.WORDLINE_VECTORS)
+    write_data(folder / schedule.TIMING_FILE, waves, schedule.TIMING_VECTORS)
+    write_data(folder / schedule.COLUMN_FILE, waves, schedule.COLUMN_VECTORS)
 
 
 # Cycles 2, 4 and 5 are timed reads. Cycle 1 is the first read and cycle 6
@@ -317,8 +371,13 @@ def words_bench():
             bench.margin[(index, bit)] = 0.25 + 0.001 * number + 0.0001 * bit
     bench.q_delay[(timed[5], 2)] = 2.345
     bench.margin[(plan.reads()[10], 1)] = 0.1234
-    bench.margin[(plan.reads()[20], 3)] = 0.4321
+    bench.margin[(plan.reads()[15], 3)] = 0.4321
+    bench.wl_fall[(plan.reads()[7], 3)] = 0.075
     return bench
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 def run_main(monkeypatch, folder, bench="words", vdd=VDD, quarter=None):
@@ -338,6 +397,13 @@ def test_words_run(tmp_path, monkeypatch, capsys):
         "dv_sense_mv = 123.4000",
         "dv_largest_read_mv = 432.1000",
         "wl_at_se_pct = 100.0000",
+        "load_match_dwl = 1.0000",
+        "load_match_se = 1.0000",
+        "dv_latch_mv = 90.0000",
+        "precharge_level_pct = 100.0000",
+        "wl_fall_lag_ps = 75.0000",
+        "t_se_far_ns = 0.7070",
+        "t_wl_fall_ns = 0.7820",
     ]
 
 
@@ -353,7 +419,7 @@ def test_wordline_level_is_the_lowest_at_sense_enable(tmp_path, monkeypatch, cap
     bench.wl_fall[(reads[9], end)] = late
     write_words(tmp_path, bench.waves())
     assert run_main(monkeypatch, tmp_path) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "wl_at_se_pct = 75.0000"
+    assert printed(capsys)["wl_at_se_pct"] == "75.0000"
 
 
 def test_words_run_needs_the_wordline_file(tmp_path, monkeypatch, capsys):
@@ -366,8 +432,9 @@ def test_words_run_needs_the_wordline_file(tmp_path, monkeypatch, capsys):
 
 def test_words_run_counts_errors(tmp_path, monkeypatch, capsys):
     bench = words_bench()
-    last = bench.cycles[-2]
-    bench.q_words = {len(bench.cycles) - 2: last.expect ^ 0b0100}
+    # (0, 1) is read two cycles from the end and is not a timed read.
+    last = bench.cycles[-3]
+    bench.q_words = {len(bench.cycles) - 3: last.expect ^ 0b0100}
     write_words(tmp_path, bench.waves())
     assert run_main(monkeypatch, tmp_path) == 0
     assert capsys.readouterr().out.splitlines()[0] == "errors = 1"
@@ -376,7 +443,7 @@ def test_words_run_counts_errors(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("delay, errors", [(4.85, 0), (4.95, 2)])
 def test_words_are_sampled_just_before_the_next_edge(tmp_path, monkeypatch, capsys,
                                                      delay, errors):
-    # The last read (0100 after 0001) moves q0 and q2.
+    # The last read (0100 after 1011) moves every bit; q0 and q2 are delayed.
     bench = words_bench()
     last = len(bench.cycles) - 1
     bench.q_delay[(last, 0)] = delay
@@ -453,8 +520,7 @@ def reference_lines(tmp_path_factory):
 def test_damaged_files_fail(tmp_path, monkeypatch, capsys, reference_lines, damage, message):
     lines = list(reference_lines)
     header, rows = lines[0], lines[1:]
-    write_data(tmp_path / schedule.WORDLINE_FILE, words_bench().waves(),
-               schedule.WORDLINE_VECTORS)
+    write_words(tmp_path, words_bench().waves())
     path = tmp_path / "words.data"
     if damage == "empty":
         path.write_text("")
@@ -530,3 +596,137 @@ def test_ngspice_wrdata_file_is_read():
     assert period == pytest.approx(PERIOD, abs=0.01)
     with pytest.raises(readout.ReadoutError, match="shorter"):
         readout.figures("words", 0, waves, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Rise times, latch differential, precharge level and wordline fall
+# ------------------------------------------------------------------------------
+def figures_of(bench):
+    waves = bench.waves()
+    return readout.figures("words", 0, waves, VDD, waves, waves, waves)
+
+
+@pytest.mark.parametrize("width", [0.1, 0.2])
+def test_rise_time_of_a_known_ramp(width):
+    time = np.arange(0.0, 2.0, 0.01)
+    ramp = np.clip((time - 0.5) / width, 0.0, 1.0) * VDD
+    rise = readout.rise_time(time, ramp, 0.1 * VDD, 0.9 * VDD, 0.0, 2.0)
+    assert rise == pytest.approx(0.8 * width, abs=1e-9)
+    assert readout.rise_time(time, VDD - ramp, 0.1 * VDD, 0.9 * VDD, 0.0, 2.0) is None
+
+
+@pytest.mark.parametrize("vector, figure", [("dwl", "load_match_dwl"), ("sef", "load_match_se")])
+@pytest.mark.parametrize("width, ratio", [(2 * RAMP, 2.0), (RAMP / 2, 0.5)])
+def test_load_ratio_against_the_wordline(vector, figure, width, ratio):
+    bench = words_bench()
+    ramps = bench.dwl_ramp if vector == "dwl" else bench.sef_ramp
+    ramps[schedule.words_schedule().reads()[4]] = width
+    assert figures_of(bench)[figure] == pytest.approx(ratio, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.03), (0.03, 0.05)])
+def test_load_ratio_farthest_from_one_wins(first, second):
+    bench = words_bench()
+    reads = schedule.words_schedule().reads()
+    bench.dwl_ramp[reads[2]] = first
+    bench.dwl_ramp[reads[9]] = second
+    assert figures_of(bench)["load_match_dwl"] == pytest.approx(0.75, abs=1e-6)
+    assert readout.farthest_from_one([1.25, 0.75]) == 0.75
+    assert readout.farthest_from_one([0.75, 1.4]) == 1.4
+
+
+def test_load_ratio_fails_without_a_dummy_wordline_rise():
+    bench = words_bench()
+    waves = bench.waves()
+    waves["dwl"] = np.zeros_like(waves["dwl"])
+    with pytest.raises(readout.ReadoutError, match="dummy wordline"):
+        readout.figures("words", 0, waves, VDD, waves, waves, waves)
+
+
+@pytest.mark.parametrize("small, large", [(3, 11), (11, 3)])
+def test_latch_differential_is_the_smallest_read(small, large):
+    bench = words_bench()
+    reads = schedule.words_schedule().reads()
+    bench.latch[(reads[small], 2)] = 0.061
+    bench.latch[(reads[large], 1)] = 0.122
+    assert figures_of(bench)["dv_latch_mv"] == pytest.approx(61.0, abs=1e-6)
+
+
+def test_latch_differential_toward_the_wrong_bit_is_negative():
+    bench = words_bench()
+    bench.latch[(schedule.words_schedule().reads()[5], 0)] = -0.03
+    assert figures_of(bench)["dv_latch_mv"] == pytest.approx(-30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.018, 0.054), (0.054, 0.018)])
+def test_precharge_level_is_the_lowest_line(first, second):
+    bench = words_bench()
+    reads = schedule.words_schedule().reads()
+    bench.deficit[(reads[1], 1, "blb")] = first
+    bench.deficit[(reads[6], 3, "bl")] = second
+    level = 100 * (VDD - 0.054) / VDD
+    assert figures_of(bench)["precharge_level_pct"] == pytest.approx(level, abs=1e-6)
+
+
+def test_precharge_level_ignores_unselected_columns():
+    bench = words_bench()
+    waves = bench.waves()
+    index = schedule.words_schedule().reads()[2]
+    group = bench.cycles[index].group
+    other = (group + 1) % 4
+    near = np.abs(waves["time"] - bench.edges[index]) < 0.5
+    waves[f"bl2_{other}"] = waves[f"bl2_{other}"] - 0.5 * near
+    results = readout.figures("words", 0, waves, VDD, waves, waves, waves)
+    assert results["precharge_level_pct"] == pytest.approx(100.0, abs=1e-6)
+    waves[f"bl2_{group}"] = waves[f"bl2_{group}"] - 0.09 * near
+    results = readout.figures("words", 0, waves, VDD, waves, waves, waves)
+    assert results["precharge_level_pct"] == pytest.approx(95.0, abs=1e-6)
+
+
+def test_precharge_level_fails_when_precharge_never_ends():
+    bench = words_bench()
+    bench.no_precharge_end = {schedule.words_schedule().reads()[3]}
+    with pytest.raises(readout.ReadoutError, match="precharge"):
+        figures_of(bench)
+
+
+@pytest.mark.parametrize("lag", [0.02, 0.09])
+def test_wordline_fall_after_sense_enable(lag):
+    bench = words_bench()
+    reads = schedule.words_schedule().reads()
+    bench.wl_fall = {(index, end): 0.05 for index in reads for end in (0, 3)}
+    bench.wl_fall[(reads[12], 3)] = lag
+    results = figures_of(bench)
+    assert results["wl_fall_lag_ps"] == pytest.approx(1e3 * max(lag, 0.05), abs=1e-6)
+    latest = reads[12] if lag > 0.05 else None
+    if latest is not None:
+        assert results["t_se_far_ns"] == pytest.approx(bench.se_delay[latest], abs=1e-9)
+        assert results["t_wl_fall_ns"] == pytest.approx(bench.se_delay[latest] + lag, abs=1e-9)
+
+
+def test_wordline_fall_fails_when_the_wordline_stays_high():
+    bench = words_bench()
+    waves = bench.waves()
+    index = schedule.words_schedule().reads()[4]
+    inside = ((waves["time"] > bench.edges[index] + 0.5)
+              & (waves["time"] < bench.edges[index + 1] + 0.1))
+    waves["wl3"] = np.where(inside, VDD, waves["wl3"])
+    with pytest.raises(readout.ReadoutError, match="wl3 does not fall"):
+        readout.figures("words", 0, waves, VDD, waves, waves, waves)
+
+
+@pytest.mark.parametrize("file_name", [schedule.TIMING_FILE, schedule.COLUMN_FILE])
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_damaged_timing_files_fail(tmp_path, monkeypatch, capsys, file_name, damage):
+    write_words(tmp_path, words_bench().waves())
+    path = tmp_path / file_name
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[300] = lines[300].replace("e", "x", 2)
+        path.write_text("\n".join(lines))
+    assert run_main(monkeypatch, tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert file_name in captured.err

@@ -129,10 +129,10 @@ def test_words_schedule_shape():
     cycles = schedule.words_schedule().cycles
     kinds = [cycle.kind for cycle in cycles]
     assert kinds[:2] == ["idle", "idle"]
-    assert kinds.count("write") == 34
-    assert kinds.count("read") == 35
-    assert kinds.count("idle") == 10
-    assert len(cycles) == 79
+    assert kinds.count("write") == 19
+    assert kinds.count("read") == 20
+    assert kinds.count("idle") == 6
+    assert len(cycles) == 45
 
     last_write = max(index for index, kind in enumerate(kinds) if kind == "write")
     first_read = kinds.index("read")
@@ -175,11 +175,9 @@ def test_words_contents_and_read_order():
     writes = [(cycle.row, cycle.group, cycle.data) for cycle in cycles if cycle.kind == "write"]
     reads = [(cycle.row, cycle.group, cycle.expect) for cycle in cycles if cycle.kind == "read"]
     words_a = [(row, row % 4, 0b1010 if row % 2 == 0 else 0b0101) for row in range(16)]
-    words_b = [(row, (row % 4 + 2) % 4, row) for row in range(16)]
-    extra = [(0, 1, 0b0001), (0, 3, 0b0100)]
-    assert writes == words_a + words_b + extra
-    assert reads == [(5, 1, 0b0101)] + words_a + words_b + extra
-    assert (5, 3, 5) in reads
+    extra = [(0, 1, 0b0001), (5, 3, 0b1011), (0, 3, 0b0100)]
+    assert writes == words_a + extra
+    assert reads == [(5, 1, 0b0101)] + words_a + extra
 
 
 def test_timed_reads_are_the_full_toggles():
@@ -187,10 +185,10 @@ def test_timed_reads_are_the_full_toggles():
     timed = readout.timed_reads(cycles)
     rows_a = [cycles[index].row for index in timed if cycles[index].group == cycles[index].row % 4]
     assert rows_a == list(range(16))
-    # B row 8 (1000) after B row 7 (0111) is a full toggle as well.
+    # Word (0, 3), 0100 after 1011, is a full toggle as well.
     others = [(cycles[index].row, cycles[index].expect) for index in timed
               if cycles[index].group != cycles[index].row % 4]
-    assert others == [(8, 0b1000)]
+    assert others == [(0, 0b0100)]
 
 
 # ------------------------------------------------------------------------------

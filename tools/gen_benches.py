@@ -35,6 +35,23 @@ PROBES = {
     "blb3": "xsram.xslice3.sblb",
 }
 
+# Timing nodes of the words and quick benches: the dummy wordline at the
+# replica cells, the sense-enable net at the far slice, the bitline
+# precharge and the amplifiers' inner nodes.
+TIMING_PROBES = {
+    "dwl": "xsram.xperiphery.dwl_3",
+    "sef": "xsram.se_far",
+    "pre": "xsram.pre_b",
+}
+for bit in range(schedule.BITS):
+    TIMING_PROBES[f"sa{bit}"] = f"xsram.xslice{bit}.xio.xsense.sa"
+    TIMING_PROBES[f"sb{bit}"] = f"xsram.xslice{bit}.xio.xsense.sb"
+
+# both lines of every column, for the level at the end of precharge
+COLUMN_PROBES = {f"{line}{bit}_{group}": f"xsram.xslice{bit}.{line}{group}"
+                 for bit in range(schedule.BITS) for group in range(4)
+                 for line in ("bl", "blb")}
+
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------
@@ -160,6 +177,9 @@ def deck(name, schedules, period, cycles=None):
         raise ValueError("quarters differ in cycle count")
     if list(PROBES) != list(schedule.VECTORS[1:]):
         raise ValueError("probes do not match the output vectors")
+    if (list(TIMING_PROBES) != list(schedule.TIMING_VECTORS[1:])
+            or list(COLUMN_PROBES) != list(schedule.COLUMN_VECTORS[1:])):
+        raise ValueError("timing or column probes do not match their vectors")
     stop = schedule.FIRST_EDGE_NS + (count + 1) * period
     data_file = schedule.DATA_FILE[name]
 
@@ -207,6 +227,8 @@ def deck(name, schedules, period, cycles=None):
     if name in ("words", "quick"):
         saved += [f"v(xsram.wl{row}_{end})" for end in WORDLINE_ENDS
                   for row in range(schedule.ROWS)]
+        saved += [f"v({node})" for node in TIMING_PROBES.values()]
+        saved += [f"v({node})" for node in COLUMN_PROBES.values()]
     lines += wrap(".save", saved) + [""]
     if name in ("words", "quick"):
         # Sense-enable moved by up to 35 ps from read to read at the default
@@ -232,6 +254,12 @@ def deck(name, schedules, period, cycles=None):
                 node = f'v("xsram.wl{row}_{end}")'
                 lines.append(f"let {vector} = {vector} + ({node} - {vector}) * ({node} gt {vector})")
         lines.append(f"wrdata {schedule.WORDLINE_FILE} {' '.join(schedule.WORDLINE_VECTORS)}")
+        for probes, data_file, vectors in (
+                (TIMING_PROBES, schedule.TIMING_FILE, schedule.TIMING_VECTORS),
+                (COLUMN_PROBES, schedule.COLUMN_FILE, schedule.COLUMN_VECTORS)):
+            for vector, node in probes.items():
+                lines.append(f'let {vector} = v("{node}")')
+            lines.append(f"wrdata {data_file} {' '.join(vectors)}")
     lines += [".endc",
               "",
               ".end"]
