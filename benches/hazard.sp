@@ -9,7 +9,7 @@ sense amplifier hazard near its own flip point
 
 .param dv     = 0       $ applied V(bl0) - V(blb0), set by the search
 .param qstart = 0       $ dout_latch state before the read
-.param cbl    = 15f     $ sixteen cells and bitline wire of one column
+.param cbl    = 19f     $ drawn column's bitline, for the pulse size
 .param tdis   = 200p
 
 * ------------------------------------------------------------------------------
@@ -20,89 +20,18 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * ------------------------------------------------------------------------------
-* Bench drivers
+* Slice
 * ------------------------------------------------------------------------------
 
-.subckt bench_inverter in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ fanout near 3
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18 $ fanout near 3
-.ends bench_inverter
+.include benches/sense_slice.inc
 
-.subckt bench_driver in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18 $ about 50 ps edge into one slice
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78 $ about 50 ps edge into one slice
-.ends bench_driver
-
-* static selects and levels
-vhigh high_src vss {vdd}
-vlow  low_src  vss 0
-xtie_rsel0 high_src rsel_b0 vdd vss bench_inverter
-xtie_rsel1 low_src  rsel_b1 vdd vss bench_inverter
-xtie_rsel2 low_src  rsel_b2 vdd vss bench_inverter
-xtie_rsel3 low_src  rsel_b3 vdd vss bench_inverter
-xtie_wsel0 high_src wsel0   vdd vss bench_inverter
-xtie_wsel1 high_src wsel1   vdd vss bench_inverter
-xtie_wsel2 high_src wsel2   vdd vss bench_inverter
-xtie_wsel3 high_src wsel3   vdd vss bench_inverter
-xtie_we    high_src we_en   vdd vss bench_inverter
-xtie_d     high_src d       vdd vss bench_inverter
-xtie_rd    low_src  rd      vdd vss bench_inverter
-
-* precharge ends at 0.3 ns
-vpre pre_src vss pwl(0 0 0.30n 0 0.32n {vdd})
-xpre1 pre_src pre_n vdd vss bench_inverter
-xpre2 pre_n   pre_b vdd vss bench_driver
-
-* sense-enable at 0.8 ns
-vse se_src vss pulse(0 {vdd} 0.80n 100p 100p 10n 20n)
-xse1 se_src se_n vdd vss bench_inverter
-xse2 se_n   se   vdd vss bench_driver
-
-* ------------------------------------------------------------------------------
-* Columns
-* ------------------------------------------------------------------------------
-
-xpre_col0 bl0 blb0 pre_b vdd precharge
-xpre_col1 bl1 blb1 pre_b vdd precharge
-xpre_col2 bl2 blb2 pre_b vdd precharge
-xpre_col3 bl3 blb3 pre_b vdd precharge
-cbl0  bl0  vss {cbl}
-cblb0 blb0 vss {cbl}
-cbl1  bl1  vss {cbl}
-cblb1 blb1 vss {cbl}
-cbl2  bl2  vss {cbl}
-cblb2 blb2 vss {cbl}
-cbl3  bl3  vss {cbl}
-cblb3 blb3 vss {cbl}
-
-* read current of the lower side
-ibl  bl0  vss pulse(0 {cbl*max(-dv, 0)/tdis} 0.40n 20p 20p {tdis-20p} 10n)
-iblb blb0 vss pulse(0 {cbl*max(dv, 0)/tdis}  0.40n 20p 20p {tdis-20p} 10n)
-
-* ------------------------------------------------------------------------------
-* Periphery of one slice
-* ------------------------------------------------------------------------------
-
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
-+ rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
-+ sbl sblb wd wdb vdd vss col_mux
-xwrite d we_en wd wdb vdd vss write_driver
-xsense sbl sblb se r0 r1 vdd vss sense_amp
-xout r0 r1 rd q vdd vss dout_latch
-
-cwd   wd   vss 2.0f
-cwdb  wdb  vss 2.0f
-csbl  sbl  vss 2.0f
-csblb sblb vss 2.0f
-cq    q    vss 10f
-
-.ic v(xout.qi)={qstart*vdd} v(xout.qn)={(1-qstart)*vdd}
+.ic v(xio.xout.qi)={qstart*vdd} v(xio.xout.qn)={(1-qstart)*vdd}
 
 * ------------------------------------------------------------------------------
 * Search and judgement
 * ------------------------------------------------------------------------------
 
-.save v(vdd) v(r0) v(r1) v(q) v(xout.set_b) v(xout.rst_b)
+.save v(vdd) v(xio.r0) v(xio.r1) v(q) v(xio.xout.set_b) v(xio.xout.rst_b)
 
 .control
 set num_threads=1
@@ -144,10 +73,10 @@ repeat 2
     alterparam dv = $&middle
     reset
     tran 5p 10n
-    let last   = length(v(r0)) - 1
+    let last   = length(v(xio.r0)) - 1
     let supply = v(vdd)[last]
-    let out0   = v(r0)[last]
-    let out1   = v(r1)[last]
+    let out0   = v(xio.r0)[last]
+    let out1   = v(xio.r1)[last]
     if out1 gt 0.8 * supply and out0 lt 0.2 * supply
       let high      = middle
       let high_seen = 1
@@ -185,8 +114,8 @@ repeat 2
     let last   = length(v(q)) - 1
     let half   = v(vdd)[last] / 2
     let got    = v(q)[last] gt half
-    let side   = v(r1)[last] gt v(r0)[last]
-    let both   = (v(xout.set_b) lt half) and (v(xout.rst_b) lt half)
+    let side   = v(xio.r1)[last] gt v(xio.r0)[last]
+    let both   = (v(xio.xout.set_b) lt half) and (v(xio.xout.rst_b) lt half)
     let double = vecmax(both)
     let delta_uv = 1e6 * delta
     echo "q from $&state, flip $&delta_uv uV: amplifier $&side, q $&got, wanted $&want, set and reset together $&double"

@@ -13,7 +13,7 @@ import sys
 
 DATA_FILE = "write_margin.data"
 COLUMNS   = ["time", "v(vdd)", "v(clk)", "v(wl0_3)",
-             "v(xslice3.xcolumn0.xcell0.q)", "v(xslice3.xcolumn0.xcell0.qb)"]
+             "v(xslice3.xcolumn0.xcell0.q)", "v(xslice3.xcolumn0.xcell0.qb)", "v(pre_b)"]
 
 # data written at each clock edge; the first write only sets the cell
 WRITES = [1, 0, 1]
@@ -107,8 +107,10 @@ def value_at(time, values, moment):
 def write_margin(waves, start, stop, data):
     """Margin in ps of one write in [start, stop), or None if the cell held data already.
 
-    The margin is the last fall of the wordline through 90 % of the supply less
-    the moment the later of the two inner nodes crossed half supply.
+    The margin ends at the earlier of the last fall of the wordline through
+    90 % of the supply and the bitline precharge turning on (pre_b falling
+    through 90 % after it has ended the idle precharge), and starts when the
+    later of the two inner nodes crossed half supply.
     """
     time = waves["time"]
     supply = waves["v(vdd)"][-1]
@@ -138,8 +140,19 @@ def write_margin(waves, start, stop, data):
     falls = crossings(time, wordline, WORDLINE_HIGH * supply, False, start, stop)
     if not falls:
         return FAIL_PS, "the wordline never reached 90 % of the supply"
-    return (falls[-1] - flip) * 1e12, (f"cell flipped at {flip * 1e9:.4f} ns, "
-                                       f"wordline fell past 90 % at {falls[-1] * 1e9:.4f} ns")
+
+    precharge = waves["v(pre_b)"]
+    ended = crossings(time, precharge, WORDLINE_HIGH * supply, True, start, stop)
+    if not ended:
+        raise WaveformError(f"the bitline precharge never ends after the edge at "
+                            f"{start * 1e9:.3f} ns")
+    restarts = crossings(time, precharge, WORDLINE_HIGH * supply, False, ended[0], stop)
+    end = falls[-1]
+    cause = f"wordline fell past 90 % at {end * 1e9:.4f} ns"
+    if restarts and restarts[0] < end:
+        end = restarts[0]
+        cause = f"precharge turned on at {end * 1e9:.4f} ns"
+    return (end - flip) * 1e12, f"cell flipped at {flip * 1e9:.4f} ns, {cause}"
 
 
 def margins(waves):

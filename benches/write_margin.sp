@@ -114,7 +114,7 @@ xbtrim0 low_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 * Analysis
 * ------------------------------------------------------------------------------
 
-.save v(vdd) v(clk) v(wl0_3) v(xslice3.xcolumn0.xcell0.q) v(xslice3.xcolumn0.xcell0.qb)
+.save v(vdd) v(clk) v(wl0_3) v(xslice3.xcolumn0.xcell0.q) v(xslice3.xcolumn0.xcell0.qb) v(pre_b)
 
 .control
 set num_threads=1
@@ -125,7 +125,7 @@ tran 20p 17.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata write_margin.data v(vdd) v(clk) v(wl0_3) v(xslice3.xcolumn0.xcell0.q) v(xslice3.xcolumn0.xcell0.qb)
+wrdata write_margin.data v(vdd) v(clk) v(wl0_3) v(xslice3.xcolumn0.xcell0.q) v(xslice3.xcolumn0.xcell0.qb) v(pre_b)
 quit 0
 .endc
 

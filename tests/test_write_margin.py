@@ -57,7 +57,17 @@ def node(start, moves):
     return points
 
 
-def write_file(folder, wl, q, qb, columns=None, lines=None):
+def precharge(restart=None):
+    """Precharge ends 100 ps after each edge and turns on again 2.5 ns after it,
+    or restart after it."""
+    points = [(0.0, 0.0)]
+    for edge in EDGES:
+        on = edge + (2.5e-9 if restart is None else restart)
+        points += [(edge + 100e-12, 0.0), (edge + 150e-12, VDD), (on, VDD), (on + 50e-12, 0.0)]
+    return points
+
+
+def write_file(folder, wl, q, qb, columns=None, lines=None, pre=None):
     columns = columns or write_margin.COLUMNS
     path = os.path.join(folder, write_margin.DATA_FILE)
     with open(path, "w") as handle:
@@ -69,7 +79,7 @@ def write_file(folder, wl, q, qb, columns=None, lines=None):
         for index in range(count + 1):
             moment = index * STEP
             values = [moment, VDD, pwl(clock(), moment), pwl(wl, moment),
-                      pwl(q, moment), pwl(qb, moment)]
+                      pwl(q, moment), pwl(qb, moment), pwl(pre or precharge(), moment)]
             handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
     return path
 
@@ -183,7 +193,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_non_numeric_line_fails(tmp_path):
-    write_file(tmp_path, None, None, None, lines=["0 1.8 0 0 0 1.8\n"] * 20 + ["1e-9 1.8 x 0 0 1.8\n"])
+    write_file(tmp_path, None, None, None, lines=["0 1.8 0 0 0 1.8 0\n"] * 20 + ["1e-9 1.8 x 0 0 1.8 0\n"])
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "not numeric" in result.stderr
@@ -207,3 +217,29 @@ def test_missing_clock_edge_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "clock edges" in result.stderr
+
+
+@pytest.mark.parametrize("restart, ends_at", [(700e-12, "precharge"), (1.2e-9, "wordline")])
+def test_precharge_turning_on_first_ends_the_margin(tmp_path, restart, ends_at):
+    q = node(0.0, [EDGES[0] + 500e-12, EDGES[1] + 400e-12, EDGES[2] + 600e-12])
+    qb = node(VDD, [EDGES[0] + 500e-12, EDGES[1] + 500e-12, EDGES[2] + 450e-12])
+    write_file(tmp_path, wordline(RISE, FALL), q, qb, pre=precharge(restart))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # pre_b falls through 90 % 5 ps into its 50 ps fall
+    if ends_at == "precharge":
+        expected = (restart + 5e-12 - 620e-12) * 1e12
+    else:
+        expected = (FALL[2] + 10e-12 - EDGES[2] - 620e-12) * 1e12
+    assert values["margin_1_ps"] == pytest.approx(expected, abs=0.5)
+    assert ends_at in result.stdout
+
+
+def test_precharge_that_never_ends_fails(tmp_path):
+    q = node(0.0, [EDGES[0] + 500e-12, EDGES[1] + 400e-12, EDGES[2] + 600e-12])
+    qb = node(VDD, [EDGES[0] + 500e-12, EDGES[1] + 500e-12, EDGES[2] + 450e-12])
+    write_file(tmp_path, wordline(RISE, FALL), q, qb, pre=[(0.0, 0.0), (STOP, 0.0)])
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "precharge never ends" in result.stderr
