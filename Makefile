@@ -126,16 +126,15 @@ write-margin-ss: setup build
 # ------------------------------------------------------------------------------
 
 CROSSING_BENCHES := quick trim snm offset hazard write_margin
-CROSSING_CORNERS := ss_cold ff_hot_low ff_rc_high ss_rc_low
+CROSSING_CORNERS := ss_cold ff_hot_low ff_rc_high ss_rc_low tt_low_cold tt_low_hot tt_high_cold tt_high_hot
 
 crossings: setup build
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	        --out build/crossings/$$bench.$$corner \
-	        > build/crossings/$$bench.$$corner.log 2>&1; \
-	    head -n 1 build/crossings/$$bench.$$corner.log; \
-	done; done
+	    echo $$bench $$corner; done; done \
+	| xargs -P $(SIGNOFF_JOBS) -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$0 \
+	    --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1; head -n 1 build/crossings/$$0.$$1.log'
 
 # ------------------------------------------------------------------------------
 # Datasheet plots, from the words run and the sign-off run that make test left
