@@ -60,7 +60,7 @@ xbd0  low_src 0 0 vdrv vdrv d0  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(vdd) v(xsram.xperiphery.cki) v(xsram.se_far)
+.save v(vdd) v(xsram.xperiphery.cki) v(xsram.xslice3.xio.sae)
 
 * Sense-enable moved by up to 35 ps from cycle to cycle at the default
 * tolerance.
@@ -71,10 +71,10 @@ set num_threads=1
 tran 50p 35n 0 100p
 
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran d0 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=14.5n targ v(xsram.se_far) val=$&half rise=1 td=14.5n
-meas tran d1 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=19.5n targ v(xsram.se_far) val=$&half rise=1 td=19.5n
-meas tran d2 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=24.5n targ v(xsram.se_far) val=$&half rise=1 td=24.5n
-meas tran d3 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=29.5n targ v(xsram.se_far) val=$&half rise=1 td=29.5n
+meas tran d0 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=14.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=14.5n
+meas tran d1 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=19.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=19.5n
+meas tran d2 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=24.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=24.5n
+meas tran d3 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=29.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=29.5n
 
 let code0_ps = d0 * 1e12
 let code1_ps = d1 * 1e12

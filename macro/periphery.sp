@@ -78,25 +78,24 @@ Xdummy_row drow wl_en_edge dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline cseg=1.7f
 Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_b vdd vss array_edge
 
 * ------------------------------------------------------------------------------
-* Sense-enable, a wordline's driver and wire
+* Sense-enable, a wordline's driver and load
 * ------------------------------------------------------------------------------
 
-* sixteen cells of wordline wire
+* Sixteen cells of wordline wire. Each slice's se_buffer stands in for the
+* access gates of its four cells.
 Xsense_enable det vdd se_0 se_1 se_2 se_far vdd vss wordline cseg=3.4f
 
 * ------------------------------------------------------------------------------
-* Row-clock skew stage, a copy of the sense-enable driver
+* Row-clock skew stage, a copy of the sense-enable path
 * ------------------------------------------------------------------------------
 
-Xskew skew_in wl_en_edge rclk vdd vss wl_driver
+Xskew skew_in wl_en_edge skew_0 skew_1 skew_2 skew_3 vdd vss wordline cseg=3.4f
 
-* decoder input and bitcell gates for a wordline's load
-Crclk rclk vss 5.0f
-Xpad0 pad_bl0 pad_blb0 rclk vdd vss bitcell
-Xpad1 pad_bl1 pad_blb1 rclk vdd vss bitcell
-Xpad2 pad_bl2 pad_blb2 rclk vdd vss bitcell
-Xpad3 pad_bl3 pad_blb3 rclk vdd vss bitcell
-Xpad4 pad_bl4 pad_blb4 rclk vdd vss bitcell
-Xpad5 pad_bl5 pad_blb5 rclk vdd vss bitcell
+* The far buffer drives rclk as slice 3's buffer drives its amplifier. The
+* other three are the wire's gate load and drive nothing.
+Xskew_load0  skew_0 skew_idle0 vdd vss se_buffer
+Xskew_load1  skew_1 skew_idle1 vdd vss se_buffer
+Xskew_load2  skew_2 skew_idle2 vdd vss se_buffer
+Xskew_buffer skew_3 rclk       vdd vss se_buffer
 
 .ends periphery

@@ -16,7 +16,8 @@ Xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
 + sbl sblb wd wdb vdd vss col_mux
 Xwrite d we_en wd wdb vdd vss write_driver
-Xsense sbl sblb se r0 r1 vdd vss sense_amp
+Xbuffer se sae vdd vss se_buffer
+Xsense sbl sblb sae r0 r1 vdd vss sense_amp
 Xout r0 r1 rd q vdd vss dout_latch
 
 * data lines and sense inputs
@@ -24,6 +25,9 @@ Cwd   wd   vss 2.0f
 Cwdb  wdb  vss 2.0f
 Csbl  sbl  vss 2.0f
 Csblb sblb vss 2.0f
+
+* buffer beside the amplifier
+Csae  sae  vss 1.0f
 
 .ends slice_io
 
