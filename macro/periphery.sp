@@ -98,4 +98,7 @@ Xskew_load1  skew_1 skew_idle1 vdd vss se_buffer
 Xskew_load2  skew_2 skew_idle2 vdd vss se_buffer
 Xskew_buffer skew_3 rclk       vdd vss se_buffer
 
+* decoder and window wire, so that the buffer sees an amplifier's se load
+Crclk rclk vss 2.0f
+
 .ends periphery
