@@ -9,6 +9,7 @@ sense amplifier input offset
 .include cells/col_mux.spice
 .include cells/write_driver.spice
 .include cells/dout_latch.spice
+.include cells/se_buffer.spice
 
 * ------------------------------------------------------------------------------
 * Conditions
