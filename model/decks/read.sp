@@ -75,7 +75,8 @@ xbufd0 d0_src 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
 * Analysis
 * ------------------------------------------------------------------------------
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(xsram.xperiphery.dwl_3) v(xsram.xperiphery.dbl)
-+ v(xsram.se_0) v(xsram.se_1) v(xsram.se_2) v(xsram.se_far)
++ v(xsram.xslice0.xio.sae) v(xsram.xslice1.xio.sae) v(xsram.xslice2.xio.sae)
++ v(xsram.xslice3.xio.sae)
 + v(xsram.wl5_0) v(xsram.wl5_1) v(xsram.wl5_2) v(xsram.wl5_3)
 + v(xsram.wl10_0) v(xsram.wl10_1) v(xsram.wl10_2) v(xsram.wl10_3)
 + v(xsram.xslice0.sbl) v(xsram.xslice0.sblb) v(xsram.xslice1.sbl) v(xsram.xslice1.sblb)
@@ -94,10 +95,10 @@ set wr_singlescale
 set wr_vecnames
 let dwl = v("xsram.xperiphery.dwl_3")
 let dbl = v("xsram.xperiphery.dbl")
-let se0 = v("xsram.se_0")
-let se1 = v("xsram.se_1")
-let se2 = v("xsram.se_2")
-let se3 = v("xsram.se_far")
+let se0 = v("xsram.xslice0.xio.sae")
+let se1 = v("xsram.xslice1.xio.sae")
+let se2 = v("xsram.xslice2.xio.sae")
+let se3 = v("xsram.xslice3.xio.sae")
 let wla0 = v("xsram.wl5_0")
 let wla1 = v("xsram.wl5_1")
 let wla2 = v("xsram.wl5_2")
