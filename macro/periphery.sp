@@ -21,7 +21,7 @@
 
 Xcontrol clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0
 + dbl se_far rclk
-+ cki cki_b pre_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
++ cki cki_b pre_b pre_dbl_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
 + ce rd ra5 ra4 ra3 ra2
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 we_en
 + dq3 dq2 dq1 dq0 vdd vss control
@@ -75,7 +75,7 @@ Xrow15 row15 wl_en3 wl15_0 wl15_1 wl15_2 wl15_3 vdd vss wordline
 
 * eight cells short of a row
 Xdummy_row drow wl_en_edge dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline cseg=1.7f
-Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_b vdd vss array_edge
+Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_dbl_b vdd vss array_edge
 
 * ------------------------------------------------------------------------------
 * Sense-enable, a wordline's driver and wire

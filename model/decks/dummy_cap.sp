@@ -19,7 +19,7 @@ Xedge low low low low dbl trim1 trim0 pre_b vdd 0 array_edge
 
 Xcontrol low low low low low low low low low low low low low
 + dbl low low
-+ cki cki_b ctl_pre_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
++ cki cki_b ctl_pre_b ctl_pre_dbl_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
 + ce rd ra5 ra4 ra3 ra2
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 we_en
 + dq3 dq2 dq1 dq0 vdd 0 control

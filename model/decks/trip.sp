@@ -9,7 +9,7 @@ vdbl dbl 0 {vdd}
 
 Xcontrol low low low low low low low low low low low low low
 + dbl low low
-+ cki cki_b pre_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
++ cki cki_b pre_b pre_dbl_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
 + ce rd ra5 ra4 ra3 ra2
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 we_en
 + dq3 dq2 dq1 dq0 vdd 0 control
