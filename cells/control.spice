@@ -42,22 +42,22 @@ XPdck   dclk      wr_q_b    clk       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 a
 XNdcl   dclk      wr_q_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clock low when off
 
 * data input delay
-XPd3a   d3_b      d3        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd3a   d3_b      d3        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-XPd3b   d3_dly    d3_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd3b   d3_dly    d3_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-XPd2a   d2_b      d2        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd2a   d2_b      d2        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-XPd2b   d2_dly    d2_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd2b   d2_dly    d2_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-XPd1a   d1_b      d1        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd1a   d1_b      d1        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-XPd1b   d1_dly    d1_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd1b   d1_dly    d1_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-XPd0a   d0_b      d0        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd0a   d0_b      d0        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
-XPd0b   d0_dly    d0_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
-XNd0b   d0_dly    d0_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd3a   d3_b      d3        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd3a   d3_b      d3        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd3b   d3_dly    d3_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd3b   d3_dly    d3_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd2a   d2_b      d2        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd2a   d2_b      d2        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd2b   d2_dly    d2_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd2b   d2_dly    d2_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd1a   d1_b      d1        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd1a   d1_b      d1        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd1b   d1_dly    d1_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd1b   d1_dly    d1_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd0a   d0_b      d0        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd0a   d0_b      d0        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd0b   d0_dly    d0_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd0b   d0_dly    d0_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
 
 * ------------------------------------------------------------------------------
 * Cycle clock
@@ -68,7 +68,7 @@ XNd0b   d0_dly    d0_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 
 Xcycle clk vdd rst_b vss vss vdd vdd cyc sky130_fd_sc_hd__dfrtp_1
 
 * cki buffer
-XPckb   cki_b     cyc       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the cki stage
+XPckb   cki_b     cyc       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the cki stage and the dummy precharge driver
 XNckb   cki_b     cyc       vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 XPcki   cki       cki_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy AND, window, precharge and skew inputs
 XNcki   cki       cki_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
@@ -78,36 +78,38 @@ XPckd    ckd       cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 
 XNckd    ckd       cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 
 * bitline precharge, low while idle
-* Reads restart it from sense-enable at the far end, once every pass gate of
-* the amplifiers is off. Writes keep it off until the reset, so that it never
-* fights the write driver during the write extension.
+* Reads restart it from sense-enable at the far end. Two inverters after the
+* NAND cover the buffer in front of each amplifier, so the pass gates are off
+* before the precharge turns on. Writes keep it off until the reset, so that
+* it never fights the write driver during the write extension.
 XPrse   rdse_b    rd        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one NAND input
 XPrsf   rdse_b    se_far    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
 XNrsf   rdse_b    se_far    rdse_s    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ se_far on top, 2x for the stack
 XNrse   rdse_s    rd        vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
-* The line stays precharged for four gate delays after cki, until the read
+XPrsd1  rdse      rdse_b    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
+XNrsd1  rdse      rdse_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPrsd2  rdse_dly_b rdse     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one NAND input, 4 um of gate
+XNrsd2  rdse_dly_b rdse     vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+
+* The line stays precharged for two gate delays after cki, until the read
 * mux has moved to the new column, so the charge left on the amplifier's
 * nodes is shared with a column that is still being precharged.
 XPpl1   pre_l1    cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
 XNpl1   pre_l1    cki       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPpl2   pre_l2    pre_l1    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XNpl2   pre_l2    pre_l1    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPpl3   pre_l3    pre_l2    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XNpl3   pre_l3    pre_l2    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPpl4   cki_late  pre_l3    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two NAND gates
-XNpl4   cki_late  pre_l3    vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+XPpl2   cki_late  pre_l1    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one NAND input, 4 um of gate
+XNpl2   cki_late  pre_l1    vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+
+* output stage
 XPpr1   pre_n     cki_late  vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 7.5 um output stage
-XPpr1b  pre_n     rdse_b    vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPpr1b  pre_n     rdse_dly_b vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 XNpr1   pre_n     cki_late  pre_s     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the stack
-XNpr1b  pre_s     rdse_b    vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
-XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 65 fF of precharge gates and wire
+XNpr1b  pre_s     rdse_dly_b vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 75 fF of precharge gates and wire
 XNpr2   pre_b     pre_n     vss       vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the pfet
 
 * dummy bitline precharge, low while idle
-XPpd1   pre_dbl_n cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 2.5 um output stage
-XNpd1   pre_dbl_n cki       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPpd2   pre_dbl_b pre_dbl_n vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one precharge cell and the edge wire
-XNpd2   pre_dbl_b pre_dbl_n vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+XPpd    pre_dbl_b cki_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one precharge cell and the edge wire
+XNpd    pre_dbl_b cki_b     vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 
 * ------------------------------------------------------------------------------
 * Detector and its copy in the skew stage
@@ -232,8 +234,8 @@ XNa0    ra0_b     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * group 0
 XNgs0a  rsel_b0   ra1_b     gs0_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight read-mux gates and wire
 XNgs0b  gs0_s     ra0_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgs0a  rsel_b0   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ deselects the old column before precharge ends
-XPgs0b  rsel_b0   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPgs0a  rsel_b0   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as nfet
+XPgs0b  rsel_b0   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgw0a  wsel0     we_en_b   gw0_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x for the stack
 XPgw0b  gw0_s     rsel_b0   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
 XNgw0a  wsel0     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight write-mux gates
@@ -242,8 +244,8 @@ XNgw0b  wsel0     rsel_b0   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 a
 * group 1
 XNgs1a  rsel_b1   ra1_b     gs1_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XNgs1b  gs1_s     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgs1a  rsel_b1   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
-XPgs1b  rsel_b1   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPgs1a  rsel_b1   ra1_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XPgs1b  rsel_b1   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgw1a  wsel1     we_en_b   gw1_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in group 0
 XPgw1b  gw1_s     rsel_b1   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
 XNgw1a  wsel1     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
@@ -252,8 +254,8 @@ XNgw1b  wsel1     rsel_b1   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 a
 * group 2
 XNgs2a  rsel_b2   ra1       gs2_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XNgs2b  gs2_s     ra0_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgs2a  rsel_b2   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
-XPgs2b  rsel_b2   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPgs2a  rsel_b2   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XPgs2b  rsel_b2   ra0_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgw2a  wsel2     we_en_b   gw2_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in group 0
 XPgw2b  gw2_s     rsel_b2   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
 XNgw2a  wsel2     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
@@ -262,8 +264,8 @@ XNgw2b  wsel2     rsel_b2   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 a
 * group 3
 XNgs3a  rsel_b3   ra1       gs3_s     vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
 XNgs3b  gs3_s     ra0       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
-XPgs3a  rsel_b3   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
-XPgs3b  rsel_b3   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPgs3a  rsel_b3   ra1       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in group 0
+XPgs3b  rsel_b3   ra0       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the device above
 XPgw3a  wsel3     we_en_b   gw3_s     vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as in group 0
 XPgw3b  gw3_s     rsel_b3   vdd       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the device above
 XNgw3a  wsel3     we_en_b   vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in group 0
