@@ -91,18 +91,10 @@ XNrsd1  rdse      rdse_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 XPrsd2  rdse_dly_b rdse     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one NAND input, 4 um of gate
 XNrsd2  rdse_dly_b rdse     vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 
-* The line stays precharged for two gate delays after cki, until the read
-* mux has moved to the new column, so the charge left on the amplifier's
-* nodes is shared with a column that is still being precharged.
-XPpl1   pre_l1    cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
-XNpl1   pre_l1    cki       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XPpl2   cki_late  pre_l1    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one NAND input, 4 um of gate
-XNpl2   cki_late  pre_l1    vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
-
 * output stage
-XPpr1   pre_n     cki_late  vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 7.5 um output stage
+XPpr1   pre_n     cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 7.5 um output stage
 XPpr1b  pre_n     rdse_dly_b vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
-XNpr1   pre_n     cki_late  pre_s     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the stack
+XNpr1   pre_n     cki       pre_s     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the stack
 XNpr1b  pre_s     rdse_dly_b vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 75 fF of precharge gates and wire
 XNpr2   pre_b     pre_n     vss       vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the pfet
