@@ -91,7 +91,7 @@ XNrsd1  rdse      rdse_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 XPrsd2  rdse_dly_b rdse     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one NAND input, 4 um of gate
 XNrsd2  rdse_dly_b rdse     vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 
-* output stage
+* NAND and driver
 XPpr1   pre_n     cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 7.5 um output stage
 XPpr1b  pre_n     rdse_dly_b vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
 XNpr1   pre_n     cki       pre_s     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the stack
