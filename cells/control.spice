@@ -4,7 +4,7 @@
 
 .subckt control clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0
 + dbl se_far rclk
-+ cki cki_b pre_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
++ cki cki_b pre_b pre_dbl_b det skew_in wl_en0 wl_en1 wl_en2 wl_en3 wl_en_edge
 + ce rd ra5 ra4 ra3 ra2
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 we_en
 + dq3 dq2 dq1 dq0 vdd vss
@@ -21,10 +21,43 @@ Xreg_a3   clk a3   vss vss vdd vdd ra3    sky130_fd_sc_hd__dfxtp_1
 Xreg_a2   clk a2   vss vss vdd vdd ra2    sky130_fd_sc_hd__dfxtp_1
 Xreg_a1   clk a1   vss vss vdd vdd ra1    sky130_fd_sc_hd__dfxtp_1
 Xreg_a0   clk a0   vss vss vdd vdd ra0    sky130_fd_sc_hd__dfxtp_1
-Xreg_d3   clk d3   vss vss vdd vdd dq3    sky130_fd_sc_hd__dfxtp_1
-Xreg_d2   clk d2   vss vss vdd vdd dq2    sky130_fd_sc_hd__dfxtp_1
-Xreg_d1   clk d1   vss vss vdd vdd dq1    sky130_fd_sc_hd__dfxtp_1
-Xreg_d0   clk d0   vss vss vdd vdd dq0    sky130_fd_sc_hd__dfxtp_1
+Xreg_d3   dclk d3_dly vss vss vdd vdd dq3 sky130_fd_sc_hd__dfxtp_1
+Xreg_d2   dclk d2_dly vss vss vdd vdd dq2 sky130_fd_sc_hd__dfxtp_1
+Xreg_d1   dclk d1_dly vss vss vdd vdd dq1 sky130_fd_sc_hd__dfxtp_1
+Xreg_d0   dclk d0_dly vss vss vdd vdd dq0 sky130_fd_sc_hd__dfxtp_1
+
+* data clock, on writes only
+* The enable comes from the cen and wen pins, latched while clk is low, since
+* the registered wen is only known after the edge that must load the data.
+* clk reaches the data registers through a transmission gate, which still
+* lags clk by up to about 0.1 ns at ss_cold, so the data inputs are delayed
+* by two long-channel inverters to keep their hold time.
+XPwrna  wr_s      cen       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+XPwrnb  wr_next   wen       wr_s      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XNwrna  wr_next   cen       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNwrnb  wr_next   wen       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xreg_wr   wr_next clk vss vss vdd vdd wr_q wr_q_b sky130_fd_sc_hd__dlxbn_1
+XNdck   dclk      wr_q      clk       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four register clock pins, low lag
+XPdck   dclk      wr_q_b    clk       vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the nfet
+XNdcl   dclk      wr_q_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clock low when off
+
+* data input delay
+XPd3a   d3_b      d3        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd3a   d3_b      d3        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd3b   d3_dly    d3_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd3b   d3_dly    d3_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd2a   d2_b      d2        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd2a   d2_b      d2        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd2b   d2_dly    d2_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd2b   d2_dly    d2_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd1a   d1_b      d1        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd1a   d1_b      d1        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd1b   d1_dly    d1_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd1b   d1_dly    d1_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd0a   d0_b      d0        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd0a   d0_b      d0        vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XPd0b   d0_dly    d0_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XNd0b   d0_dly    d0_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
 
 * ------------------------------------------------------------------------------
 * Cycle clock
@@ -35,7 +68,7 @@ Xreg_d0   clk d0   vss vss vdd vdd dq0    sky130_fd_sc_hd__dfxtp_1
 Xcycle clk vdd rst_b vss vss vdd vdd cyc sky130_fd_sc_hd__dfrtp_1
 
 * cki buffer
-XPckb   cki_b     cyc       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the cki stage
+XPckb   cki_b     cyc       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the cki stage and the dummy precharge driver
 XNckb   cki_b     cyc       vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 XPcki   cki       cki_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy AND, window, precharge and skew inputs
 XNcki   cki       cki_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
@@ -44,11 +77,31 @@ XNcki   cki       cki_b     vss       vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 a
 XPckd    ckd       cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one detector-copy load
 XNckd    ckd       cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 
-* precharge buffer, low while idle
+* bitline precharge, low while idle
+* Reads restart it from sense-enable at the far end. Two inverters after the
+* NAND cover the buffer in front of each amplifier, so the pass gates are off
+* before the precharge turns on. Writes keep it off until the reset, so that
+* it never fights the write driver during the write extension.
+XPrse   rdse_b    rd        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one NAND input
+XPrsf   rdse_b    se_far    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XNrsf   rdse_b    se_far    rdse_s    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ se_far on top, 2x for the stack
+XNrse   rdse_s    rd        vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XPrsd1  rdse      rdse_b    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
+XNrsd1  rdse      rdse_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPrsd2  rdse_dly_b rdse     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one NAND input, 4 um of gate
+XNrsd2  rdse_dly_b rdse     vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+
+* NAND and driver
 XPpr1   pre_n     cki       vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 7.5 um output stage
-XNpr1   pre_n     cki       vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
-XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 70 fF of precharge gates and wire
+XPpr1b  pre_n     rdse_dly_b vdd       vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XNpr1   pre_n     cki       pre_s     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the stack
+XNpr1b  pre_s     rdse_dly_b vss       vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the device above
+XPpr2   pre_b     pre_n     vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 75 fF of precharge gates and wire
 XNpr2   pre_b     pre_n     vss       vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the pfet
+
+* dummy bitline precharge, low while idle
+XPpd    pre_dbl_b cki_b     vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one precharge cell and the edge wire
+XNpd    pre_dbl_b cki_b     vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 
 * ------------------------------------------------------------------------------
 * Detector and its copy in the skew stage
@@ -77,8 +130,11 @@ XNskd   skd_y     skew_in   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * Reads end the wordlines at the detector. Writes hold them for the delay
 * chain, so a weak cell still flips at trim code 0.
 * write extension
+* The first stage is a NAND with we, so the chain stays still on reads.
 XPdl1   dl1       det       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum delay stage
-XNdl1   dl1       det       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPdl1b  dl1       we        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
+XNdl1   dl1       det       dl1_s     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+XNdl1b  dl1_s     we        vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
 XPdl2   dl2       dl1       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XNdl2   dl2       dl1       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XPdl3   dl3       dl2       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
