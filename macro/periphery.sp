@@ -82,8 +82,9 @@ Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_dbl_b vdd vss array_edge
 * ------------------------------------------------------------------------------
 
 * Sixteen cells of wordline wire. Each slice's se_buffer stands in for the
-* access gates of its four cells.
-Xsense_enable det vdd se_0 se_1 se_2 se_far vdd vss wordline cseg=3.4f
+* access gates of its four cells. The reset and precharge-restart gates on
+* se_far (3.4 um) are counted against the wire, 1.2 fF a segment.
+Xsense_enable det vdd se_0 se_1 se_2 se_far vdd vss wordline cseg=2.2f
 
 * ------------------------------------------------------------------------------
 * Row-clock skew stage, a copy of the sense-enable path
