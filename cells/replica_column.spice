@@ -1,11 +1,11 @@
 * ==============================================================================
 * replica_column.spice -- dummy bitline, replica cells and trim decode
 * ==============================================================================
-* Sixteen replica cells sit on the dummy wordline whatever the code, so its load
-* never changes with trim. The code only sets which cells store 0 and discharge
-* the dummy bitline: 16, 10, 3 or 1 for codes 0 to 3. The dummy bitline is
-* folded over three and a quarter cell columns, and 36 held-off bitcells add
-* their junctions and wire to it.
+* Nine replica cells sit on the dummy wordline whatever the code, so its
+* wiring never changes with trim. The code only sets which cells store 0 and
+* discharge the dummy bitline: 8, 7, 3 or 1 for codes 0 to 3. The dummy
+* bitline is folded over one and a half cell columns, and 16 held-off
+* bitcells add their junctions and wire to it.
 
 .subckt replica_column dwl dbl trim1 trim0 vdd vss
 
@@ -35,63 +35,43 @@ XMN5 en6 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Each is the read half of a bitcell with its inner gate node driven by the
 * decode: access, driver and pull-up at the bitcell's own sizes.
 
+* row 0 on vss, never reads
+XMA0 dbl dwl  rq0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access
+XMD0 rq0 vss  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ bitcell driver
+XMU0 rq0 vss  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell pull-up
 
-* 1 on vdd, always conducts
-XMA0  dbl dwl   rq0  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access
-XMD0  rq0  vdd   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ bitcell driver
-XMU0  rq0  vdd   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell pull-up
+* row 1 on en6, reads at code 0 only
+XMA1 dbl dwl  rq1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD1 rq1 en6  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU1 rq1 en6  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
-* 2 on en4, off at code 3
-XMA1  dbl dwl   rq1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD1  rq1  en4   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU1  rq1  en4   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA2  dbl dwl   rq2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD2  rq2  en4   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU2  rq2  en4   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+* rows 2 to 5 on en5, read at codes 0 and 1
+XMA2 dbl dwl  rq2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD2 rq2 en5  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU2 rq2 en5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMA3 dbl dwl  rq3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD3 rq3 en5  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU3 rq3 en5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMA4 dbl dwl  rq4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD4 rq4 en5  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU4 rq4 en5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMA5 dbl dwl  rq5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD5 rq5 en5  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU5 rq5 en5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
-* 7 on en5, on at codes 0 and 1
-XMA3  dbl dwl   rq3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD3  rq3  en5   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU3  rq3  en5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA4  dbl dwl   rq4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD4  rq4  en5   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU4  rq4  en5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA5  dbl dwl   rq5  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD5  rq5  en5   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU5  rq5  en5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+* rows 6 and 7 on en4, off at code 3
+XMA6 dbl dwl  rq6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD6 rq6 en4  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU6 rq6 en4  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMA7 dbl dwl  rq7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD7 rq7 en4  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU7 rq7 en4  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
-XMA6  dbl dwl   rq6  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD6  rq6  en5   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU6  rq6  en5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA7  dbl dwl   rq7  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD7  rq7  en5   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU7  rq7  en5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA8  dbl dwl   rq8  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD8  rq8  en5   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU8  rq8  en5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA9  dbl dwl   rq9  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD9  rq9  en5   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU9  rq9  en5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+* row 8 on vdd, reads at every code
+XMA8 dbl dwl  rq8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMD8 rq8 vdd  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
+XMU8 rq8 vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
-* 6 on en6, on at code 0 only
-XMA10 dbl dwl   rq10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD10 rq10 en6   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU10 rq10 en6   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA11 dbl dwl   rq11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD11 rq11 en6   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU11 rq11 en6   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA12 dbl dwl   rq12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD12 rq12 en6   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU12 rq12 en6   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA13 dbl dwl   rq13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD13 rq13 en6   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU13 rq13 en6   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA14 dbl dwl   rq14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD14 rq14 en6   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU14 rq14 en6   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMA15 dbl dwl   rq15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XMD15 rq15 en6   vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as above
-XMU15 rq15 en6   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 * ------------------------------------------------------------------------------
 * Cells held off
 * ------------------------------------------------------------------------------
@@ -112,26 +92,6 @@ XOFF12 dbl dblb vss vdd vss bitcell
 XOFF13 dbl dblb vss vdd vss bitcell
 XOFF14 dbl dblb vss vdd vss bitcell
 XOFF15 dbl dblb vss vdd vss bitcell
-XOFF16 dbl dblb vss vdd vss bitcell
-XOFF17 dbl dblb vss vdd vss bitcell
-XOFF18 dbl dblb vss vdd vss bitcell
-XOFF19 dbl dblb vss vdd vss bitcell
-XOFF20 dbl dblb vss vdd vss bitcell
-XOFF21 dbl dblb vss vdd vss bitcell
-XOFF22 dbl dblb vss vdd vss bitcell
-XOFF23 dbl dblb vss vdd vss bitcell
-XOFF24 dbl dblb vss vdd vss bitcell
-XOFF25 dbl dblb vss vdd vss bitcell
-XOFF26 dbl dblb vss vdd vss bitcell
-XOFF27 dbl dblb vss vdd vss bitcell
-XOFF28 dbl dblb vss vdd vss bitcell
-XOFF29 dbl dblb vss vdd vss bitcell
-XOFF30 dbl dblb vss vdd vss bitcell
-XOFF31 dbl dblb vss vdd vss bitcell
-XOFF32 dbl dblb vss vdd vss bitcell
-XOFF33 dbl dblb vss vdd vss bitcell
-XOFF34 dbl dblb vss vdd vss bitcell
-XOFF35 dbl dblb vss vdd vss bitcell
 
 * far bitline of the held-off cells
 XMP6 dblb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the unused side at vdd

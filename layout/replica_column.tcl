@@ -1,11 +1,11 @@
 # ==============================================================================
 # replica_column.tcl -- dummy bitline, replica cells and trim decode
 # ==============================================================================
-# Run from build/layout after bitcell.tcl. Column 0 holds the 16 replica
-# half-cells, columns 1 and 2 sixteen held-off bitcells each and column 3
-# four more at the top, all at the bitcell's pitch. The dummy bitline runs up
-# column 0, down column 1, up column 2 and into column 3. The trim decode and
-# the pull-up of the far bitline lie below the columns.
+# Run from build/layout after bitcell.tcl. Column 0 holds the replica
+# half-cells at the bottom and held-off bitcells above them, and the upper
+# part of column 1 nine more held-off bitcells, all at the bitcell's pitch.
+# The dummy bitline runs up column 0 and down into column 1. The trim decode
+# and the pull-up of the far bitline lie below the columns.
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -78,19 +78,15 @@ square polycont $x_gate $y_gate 0.17
 rect li [expr {$x_gate - 0.165}] [expr {$y_gate - 0.085}] \
     [expr {$x_gate + 0.165}] [expr {$y_gate + 0.085}]
 
-# The wordline runs across the cell as in the bitcell but stops short of the
-# right edge, because the held-off cells beside it have their wordline on
-# vss. On the left it reaches the dummy wordline riser, which runs outside
-# the column to keep its coupling to the dummy bitline low.
-rect poly -0.53 [expr {$y_wl - 0.075}] [expr {$width - 0.21}] [expr {$y_wl + 0.075}]
-rect poly [expr {$middle - 0.135}] [expr {$y_wl - 0.045}] \
-    [expr {$middle + 0.135}] 1.325
-square polycont $middle 1.16 0.17
-rect li [expr {$middle - 0.085}] 0.995 [expr {$middle + 0.085}] 1.325
-square mcon $middle 1.16 0.17
-rect metal1 -0.53 1.04 [expr {$width - 0.14}] 1.28
-rect metal1 -0.53 1.00 -0.27 1.32
-square via1 -0.40 1.16 0.26
+# The wordline poly ends just past the access gate, and its contact sits
+# under the dummy wordline riser, which runs outside the column to keep its
+# coupling to the dummy bitline low. No metal 1 strap crosses the cell, so
+# the column adds little wire to the dummy wordline.
+rect poly -0.565 [expr {$y_wl - 0.075}] [expr {$node_q + 0.35}] [expr {$y_wl + 0.075}]
+rect poly -0.565 [expr {$y_wl - 0.135}] -0.235 [expr {$y_wl + 0.135}]
+square polycont -0.40 $y_wl 0.17
+rect li -0.565 [expr {$y_wl - 0.085}] -0.235 [expr {$y_wl + 0.085}]
+via_stack -0.40 $y_wl
 
 # bitline
 via_stack $node_q [expr {$y_wl - 0.22}]
@@ -241,13 +237,20 @@ proc row_place {cell instance column row} {
     }
 }
 
-for {set row 0} {$row < 16} {incr row} {
+# Code table, one gate net for each replica row from the bottom. Codes 0
+# to 3 turn on 8, 7, 3 and 1 cells. The cell on vss never reads but keeps
+# the dummy wordline's load.
+set gate_net {vss en6 en5 en5 en5 en5 en4 en4 vdd}
+set replicas [llength $gate_net]
+
+for {set row 0} {$row < $replicas} {incr row} {
     row_place replica_cell replica$row 0 $row
 }
 
 # Held-off cells have their wordline strapped to the vss rail beside them.
 set held 0
-foreach {column first_row last_row} {1 0 15 2 0 15 3 12 15} {
+set first_held 7
+foreach {column first_row last_row} [list 0 $replicas 15 1 $first_held 15] {
     for {set row $first_row} {$row <= $last_row} {incr row} {
         row_place bitcell off$held $column $row
         set x [expr {$column * $width}]
@@ -262,17 +265,16 @@ foreach {column first_row last_row} {1 0 15 2 0 15 3 12 15} {
 # ------------------------------------------------------------------------------
 # Replica gates
 # ------------------------------------------------------------------------------
-# Row 0, next to the dummy wordline's entry, is always on. The other rows
-# follow the code, each gate on one of three vertical metal 2 lines from the
+# The top replica row, at the far end of the riser, reads at every code.
+# Each other gate goes to one of three vertical metal 2 lines from the
 # decode.
 
-set gate_net {vdd en6 en6 en6 en6 en6 en6 en4 en4 en5 en5 en5 en5 en5 en5 en5}
 set line(en6) 1.20
 set line(en5) 1.60
 set line(en4) 2.00
 set x_tie     2.00
 
-for {set row 0} {$row < 16} {incr row} {
+for {set row 0} {$row < $replicas} {incr row} {
     set net [lindex $gate_net $row]
     set y [row_y $row $y_gate]
     if {$net eq "vdd" || $net eq "vss"} {
@@ -301,11 +303,11 @@ foreach net {en6 en5 en4} {
 # ------------------------------------------------------------------------------
 # Dummy wordline
 # ------------------------------------------------------------------------------
-# The port stub reaches row 0 and the riser the other rows, on metal 2 over
-# the ends of the cells' poly wordlines.
+# The port stub reaches row 0 and the riser the other replica rows, on
+# metal 2 over the ends of the cells' poly wordlines.
 
 rect metal2 -0.53 -0.30 -0.27 1.32
-rect metal2 -0.53 0 -0.27 [expr {[row_y 15 1.16] + 0.16}]
+rect metal2 -0.53 0 -0.27 [expr {[row_y [expr {$replicas - 1}] $y_wl] + 0.16}]
 
 # ------------------------------------------------------------------------------
 # Dummy bitline and far bitline
@@ -313,7 +315,7 @@ rect metal2 -0.53 0 -0.27 [expr {[row_y 15 1.16] + 0.16}]
 
 set top_edge [expr {16 * $height}]
 set bl(0) $node_q
-foreach column {1 2 3} {
+foreach column {0 1 2} {
     set bl($column) [expr {$column * $width + $node_q}]
     set blb($column) [expr {$column * $width + $width - $node_q}]
 }
@@ -328,35 +330,34 @@ vline $bl(0) $top_edge [expr {$top_edge + 0.84}]
 vline $bl(1) $top_edge [expr {$top_edge + 0.84}]
 rect metal2 [expr {$bl(0) - 0.13}] [expr {$top_edge + 0.58}] \
     [expr {$bl(1) + 0.13}] [expr {$top_edge + 0.84}]
-vline $bl(1) -0.84 0
-vline $bl(2) -0.84 0
-rect metal2 [expr {$bl(1) - 0.13}] -0.84 [expr {$bl(2) + 0.13}] -0.58
-vline $bl(2) $top_edge [expr {$top_edge + 0.84}]
-vline $bl(3) $top_edge [expr {$top_edge + 0.84}]
-rect metal2 [expr {$bl(2) - 0.13}] [expr {$top_edge + 0.58}] \
-    [expr {$bl(3) + 0.13}] [expr {$top_edge + 0.84}]
 
-# far bitline: metal 1 jumpers, then down to the pull-up's drain
-vline $blb(1) -0.43 0
+# far bitline: across the top, down the empty rows, a metal 1 jumper, then
+# to the pull-up
+vline $blb(0) $top_edge [expr {$top_edge + 0.43}]
+vline $blb(1) $top_edge [expr {$top_edge + 0.43}]
+rect metal1 [expr {$blb(0) - 0.16}] [expr {$top_edge + 0.14}] \
+    [expr {$blb(1) + 0.16}] [expr {$top_edge + 0.40}]
+square via1 $blb(0) [expr {$top_edge + 0.27}] 0.26
+square via1 $blb(1) [expr {$top_edge + 0.27}] 0.26
+vline $blb(1) -0.43 [expr {$first_held * $height}]
 vline $blb(2) [expr {$y_hold - 0.16}] 0
 rect metal1 [expr {$blb(1) - 0.16}] -0.40 [expr {$blb(2) + 0.16}] -0.14
 square via1 $blb(1) -0.27 0.26
 square via1 $blb(2) -0.27 0.26
-vline $blb(2) $top_edge [expr {$top_edge + 0.43}]
-vline $blb(3) $top_edge [expr {$top_edge + 0.43}]
-rect metal1 [expr {$blb(2) - 0.16}] [expr {$top_edge + 0.14}] \
-    [expr {$blb(3) + 0.16}] [expr {$top_edge + 0.40}]
-square via1 $blb(2) [expr {$top_edge + 0.27}] 0.26
-square via1 $blb(3) [expr {$top_edge + 0.27}] 0.26
 
 # ------------------------------------------------------------------------------
 # Supply straps
 # ------------------------------------------------------------------------------
 # Rows meet only at their own rails, so vdd and vss rails are tied
-# together on metal 2 in the margins of columns 1 and 2.
+# together on metal 2 over column 1. Below the held-off cells the rails of
+# column 0 are carried out to the straps on metal 1.
 
 set x_vdd [expr {$width + 0.20}]
-set x_vss [expr {2 * $width + 0.20}]
+set x_vss [expr {$width + $middle}]
+for {set k 0} {$k <= $first_held} {incr k} {
+    rect metal1 [expr {$width - 0.12}] [expr {max(0, $k * $height - 0.30)}] \
+        [expr {$x_vss + 0.27}] [expr {$k * $height + 0.30}]
+}
 set y_vdd_rail [expr {$bottom + 0.14}]
 vline $x_vdd [expr {$y_vdd_rail - 0.16}] [expr {15 * $height + 0.16}]
 square via1 $x_vdd $y_vdd_rail 0.26
