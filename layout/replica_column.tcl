@@ -314,7 +314,6 @@ rect metal2 -0.53 0 -0.27 [expr {[row_y [expr {$replicas - 1}] $y_wl] + 0.16}]
 # ------------------------------------------------------------------------------
 
 set top_edge [expr {16 * $height}]
-set bl(0) $node_q
 foreach column {0 1 2} {
     set bl($column) [expr {$column * $width + $node_q}]
     set blb($column) [expr {$column * $width + $width - $node_q}]
