@@ -35,7 +35,7 @@ XMN5 en6 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Each is the read half of a bitcell with its inner gate node driven by the
 * decode: access, driver and pull-up at the bitcell's own sizes.
 
-* row 0 on vss, never reads
+* row 0 on vss, never reads but loads the dummy wordline
 XMA0 dbl dwl  rq0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access
 XMD0 rq0 vss  vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ bitcell driver
 XMU0 rq0 vss  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell pull-up
