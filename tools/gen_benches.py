@@ -39,7 +39,7 @@ PROBES = {
 # replica cells, the sense-enable net at the far slice, the bitline
 # precharge and the amplifiers' inner nodes.
 TIMING_PROBES = {
-    "dwl": "xsram.xperiphery.dwl_3",
+    "dwl": "xsram.xperiphery.xedge.xreplica.dwl__label0xt8",
     "sef": "xsram.se_far",
     "pre": "xsram.pre_b",
 }
