@@ -6,6 +6,9 @@ poise_sram short read for the model
 * 1010 on the edges at 15 and 20 ns, then both are read at 25 and 30 ns.
 * Every input moves 0.2 ns after an edge. The column lines of the two words
 * are saved besides the sense inputs, since the model starts from their levels.
+* The dummy wordline is taken at the gate of the replica cell that conducts
+* at every code, at the far end of the column's riser, so that t_dbl holds
+* no wordline delay.
 
 .include macro/poise_sram.sp
 
@@ -74,7 +77,8 @@ xbufd0 d0_src 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xsram.xperiphery.dwl_3) v(xsram.xperiphery.dbl)
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xsram.xperiphery.xedge.xreplica.dwl__label0xt8)
++ v(xsram.xperiphery.dbl)
 + v(xsram.xslice0.xio.sae) v(xsram.xslice1.xio.sae) v(xsram.xslice2.xio.sae)
 + v(xsram.xslice3.xio.sae)
 + v(xsram.wl5_0) v(xsram.wl5_1) v(xsram.wl5_2) v(xsram.wl5_3)
@@ -93,7 +97,7 @@ set num_threads=1
 tran 50p 34n 0 50p
 set wr_singlescale
 set wr_vecnames
-let dwl = v("xsram.xperiphery.dwl_3")
+let dwl = v("xsram.xperiphery.xedge.xreplica.dwl__label0xt8")
 let dbl = v("xsram.xperiphery.dbl")
 let se0 = v("xsram.xslice0.xio.sae")
 let se1 = v("xsram.xslice1.xio.sae")
