@@ -238,9 +238,9 @@ proc row_place {cell instance column row} {
 }
 
 # Code table, one gate net for each replica row from the bottom. Codes 0
-# to 3 turn on 8, 7, 3 and 1 cells. The cell on vss never reads but keeps
+# to 3 turn on 6, 4, 2 and 1 cells. The cells on vss never read but keep
 # the dummy wordline's load.
-set gate_net {vss en6 en5 en5 en5 en5 en4 en4 vdd}
+set gate_net {vss vss vss en6 en6 en5 en5 en4 vdd}
 set replicas [llength $gate_net]
 
 for {set row 0} {$row < $replicas} {incr row} {
