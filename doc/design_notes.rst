@@ -208,6 +208,99 @@ smallest differential at ss_cold, 343 mV, includes this case. The model
 takes both lines' levels at the wordline's rise from the short read.
 
 
+1.17 Post-write precharge deficit
+---------------------------------
+
+The deficit of 1.16 came from the sense amplifier, not from the write.
+Sense-enable fires on every cycle, writes and idle cycles included, so the
+latch leaves one inner node at 0 V with its tail floating low. When
+sense-enable falls after the reset, that node is refilled through its pass
+gate, the read mux and one column's 0.64 um precharge devices, which took
+about 1.2 ns at ss_cold, longer than the time left before the next edge. The
+column select holds its address through idle cycles, so the written column
+kept taking these refills. A probe copy of the quick deck at ss_cold gave
+1.570 V (96.9 %) on the lowest line of the read pair at the wordline's rise.
+The precharge devices are now 1.0 um, which gave 1.614 V (99.6 %) in the same
+probe. Holding precharge four gate delays past cki was tried first and left
+1.577 V, because the refill outlasts it.
+
+1.18 Data registers caught the next cycle's data at ss_cold
+-----------------------------------------------------------
+
+The data registers are clocked on writes only through a transmission gate
+whose enable is latched from the cen and wen pins while clk is low. With a
+1/2 um gate, dclk lagged clk by about 110 ps at 1.62 V and -40 C, and the
+data input that moves 0.2 ns after clk was caught on the same edge: every
+write of the quick bench at ss_cold wrote the same word. Doubling the gate
+left 104 ps. The data inputs now pass two long-channel inverters, so they
+move 201 ps after dclk at ss_cold (quick bench probe).
+
+1.19 Sense-enable buffer delay
+------------------------------
+
+A balanced first inverter in se_buffer added 85 ps at tt, because its input
+rides a ramp of about 90 ps. A wide nfet lowers its threshold, which brought
+the buffer to about 60 ps at the same input load (quick bench probe, tt).
+
+1.20 Wordline killed early behind the buffer
+--------------------------------------------
+
+With the buffer, sense-enable at the amplifier lags the detector by two more
+stages than the kill, and wl_at_se fell to 85.4 % at ff_hot and 88.2 % at
+sf_hot (quick bench). The kill's detector input device went from 3 to 2 um,
+and its copy in the skew stage with it. Taking the kill through two more
+inverters instead made the wordline fall 134 ps after sense-enable at tt and
+was undone.
+
+1.21 Skew stage faster than the sense path
+------------------------------------------
+
+Once the skew stage ended in the same buffer as sense-enable, the smallest
+dV at tt fell from 407 to 298 mV on the old replica column (quick bench). The
+old skew copy had run about 50 ps ahead of the sense path, and part of the
+old differential came from that error rather than from the replica.
+
+1.22 Replica column halved
+--------------------------
+
+Sixteen replica cells on half the old capacitance, with codes 16, 12, 4
+and 1, gave 24 mV and wl_at_se 55.8 % at tt (quick bench). The differential
+does not scale with C/k alone, since the lighter dummy wordline also brings
+sense-enable earlier. The column's own riser and wire turned out to be about
+a whole row's load, so it now holds nine replica cells (one on vss for load
+only in the first cut) and sixteen held-off bitcells, 43 fF of dummy bitline
+against 77.5 fF measured the same way on the old column (known-current copy
+of the dummy-capacitance deck at tt).
+
+1.23 Wordline never reached full swing on the merged macro
+----------------------------------------------------------
+
+The new column was tuned with codes 8, 7, 3 and 1 against the old skew
+stage. Combined with the matched skew stage of 1.21, the detector fired
+before the row wordline had risen: it peaked at 37 to 52 % at tt and 15 to
+32 % at ff_hot, and the quick bench read wrong words at every corner. Codes
+6, 5, 2 and 1 left ff_hot unable to reach 90 %. Codes 6, 4, 2 and 1 read
+every word at every corner, with 291 mV at tt, 324 mV at ss_cold and 223 mV
+at ff_hot (quick bench). The 150 to 200 mV aimed at for tt is therefore not
+reached: at ff_hot the kill follows the detector so closely that a smaller
+differential leaves the wordline below 90 % at sense-enable.
+
+1.24 Sense-enable load raised by the precharge restart
+------------------------------------------------------
+
+The restart NAND added 1.7 um of gate on se_far, and load_match_se rose to
+1.13 at tt (quick bench). The gates of the reset and of the restart on
+se_far (3.4 um) are now counted against the sense-enable wire, 1.2 fF a
+segment less, which gave 1.01 at tt and 0.96 at sf_hot.
+
+1.25 Dummy wordline light at fs_cold
+------------------------------------
+
+With nine dummy-row cells the dummy wordline rose in 0.88 times a row
+wordline's time at fs_cold and 0.92 to 0.94 elsewhere (words bench). A tenth
+cell on the third segment brings it nearer a row. Eleven cells overshot to
+1.06 at tt and 1.04 at fs_cold (quick bench).
+
 2. Read energy
 ==============
 

@@ -224,3 +224,135 @@ design and the project's own bench, test or run that covers it.
      - low
      - Core-minutes of each bench recorded from the CI run.
      - design notes, section 3
+
+4. Findings of the review of the built macro
+============================================
+
+The macro with its drawn timing core was read again, waveforms included, and
+the plan was revised. Each finding below is listed with the handling in the
+design and the bench, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The read drew 4.28 pJ with 431 mV across the pair at sense-enable, the
+       wordline on 86 ps past sense-enable and a 72 fF dummy bitline swung to
+       ground.
+     - high
+     - Dummy bitline cut to 43 fF with a new code table, precharge restarted
+       at sense-enable on reads, matched loads, data registers and the
+       write-extension chain switched on writes only. Attempts 5 to 7 are
+       recorded with their split.
+     - ``benches/energy.sp``, row read_energy (out of reach, pending);
+       ``make energy-split``; design notes, section 2
+   * - R25
+     - Sense-enable and the dummy wordline rose in 1.75 to 1.95 times a row
+       wordline's time.
+     - high
+     - Sense-enable drives a row's wire and one se_buffer a slice. The dummy
+       row's cell count and the replica column's own riser make a row's load,
+       without added wire.
+     - ``benches/words.sp``, rows load_match_dwl and load_match_se, every
+       corner
+   * - R26
+     - Precharge restarted 373 ps after sense-enable, through the reset.
+     - medium
+     - On reads the bitline precharge restarts from se_far two gate delays
+       after the amplifiers' buffers. The dummy bitline has its own
+       precharge on the reset.
+     - ``benches/words.sp`` at every corner; ``benches/energy.sp``
+   * - R27
+     - The written column was 40 to 57 mV low at the next read at ss_cold.
+     - medium
+     - The latch node left at 0 V on every cycle was refilled too slowly
+       through the mux and a 0.64 um pull-up. The pull-ups are 1.0 um.
+     - ``benches/words.sp``, row precharge_level, every corner
+   * - R28
+     - No crossing at 1.98 V and -40 C.
+     - medium
+     - Typical devices at the four corners of the supply and temperature box
+       were added to the crossings.
+     - ``make crossings``; design notes, section 4
+   * - R29
+     - CI took 54 to 61 minutes on 8 cores.
+     - medium
+     - One word a row in the words bench, the detector threshold from a
+       ramp, core-minutes recorded per bench.
+     - ``.ci/run`` in a fresh clone; design notes, section 3
+   * - R30
+     - The shorter pulse was judged for write margin at fs_cold only.
+     - medium
+     - The write_margin row is judged at fs_cold and ff_hot.
+     - ``benches/write_margin.sp``, row write_margin
+   * - R31
+     - An unknown q counted as a pass in trim_search.
+     - low
+     - Case inequality, and cases whose outputs float below code 2 and at
+       every code.
+     - ``benches/logic.py``, row logic_failures
+   * - R32
+     - The offset and hazard benches stood 15 fF capacitors in for the
+       columns.
+     - low
+     - Both include ``benches/sense_slice.inc``, which instantiates slice_io
+       and the macro's column for the read pair. The three unselected columns
+       sit behind off mux devices and keep a capacitor each for run time.
+     - ``benches/offset.sp``, ``benches/hazard.sp``
+
+5. Findings of the review of revision 4
+=======================================
+
+The revised plan was read once more before the changes above were made. Each
+finding is listed below with its handling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - A precharge restarted at sense-enable during a write fights the
+       write driver.
+     - high
+     - The restart is gated by the registered read. The write margin ends at
+       the earlier of the wordline leaving 90 % and the bitline precharge
+       turning on.
+     - ``benches/write_margin.sp`` at fs_cold and ff_hot
+   * - R34
+     - A row clock taken from the dummy wordline's far end lags by the whole
+       decoder.
+     - medium
+     - The skew stage stays a full wl_driver copy, now ending in the same
+       se_buffer as sense-enable.
+     - ``benches/words.sp``, rows dv_sense and wl_at_se
+   * - R35
+     - Five parts of the first revised budget sat below their floors.
+     - high
+     - The budget is 2.65 pJ, and read_energy is out of reach with attempts 2
+       to 4 as its records.
+     - ``benches/energy.sp``; design notes, section 2
+   * - R36
+     - Smaller amplifier feet and pass gates would leave about 25 mV in the
+       latch.
+     - high
+     - The amplifier keeps its sizes behind its own buffer. The latch's
+       differential at sense-enable is a row.
+     - ``benches/words.sp``, row dv_latch, every corner
+   * - R37
+     - The model's t_dbl missed the delay inside the replica column, and CI
+       would reach 47 minutes.
+     - medium
+     - The model reads the dummy wordline at the gate of the replica cell
+       that conducts at every code.
+     - ``model/bench.py``, row model_error; ``.ci/run``

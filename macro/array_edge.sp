@@ -8,7 +8,7 @@
 .subckt array_edge dwl0 dwl1 dwl2 dwl3 dbl trim1 trim0 pre_b vdd vss
 
 * ------------------------------------------------------------------------------
-* Dummy row, two cells a slice and one more at the far end
+* Dummy row, two cells a slice and two more toward the far end
 * ------------------------------------------------------------------------------
 
 Xdummy0 dummy_bl0 dummy_blb0 dwl0 vdd vss bitcell
@@ -20,6 +20,7 @@ Xdummy5 dummy_bl5 dummy_blb5 dwl2 vdd vss bitcell
 Xdummy6 dummy_bl6 dummy_blb6 dwl3 vdd vss bitcell
 Xdummy7 dummy_bl7 dummy_blb7 dwl3 vdd vss bitcell
 Xdummy8 dummy_bl8 dummy_blb8 dwl3 vdd vss bitcell
+Xdummy9 dummy_bl9 dummy_blb9 dwl2 vdd vss bitcell
 
 * ------------------------------------------------------------------------------
 * Replica column

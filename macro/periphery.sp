@@ -73,7 +73,7 @@ Xrow15 row15 wl_en3 wl15_0 wl15_1 wl15_2 wl15_3 vdd vss wordline
 * Dummy wordline and array edge
 * ------------------------------------------------------------------------------
 
-* nine cells and the replica column's nine gates and riser make a row's load
+* ten cells and the replica column's nine gates and riser make a row's load
 Xdummy_row drow wl_en_edge dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline
 Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_dbl_b vdd vss array_edge
 
