@@ -116,8 +116,8 @@ XPskw   skew_in   ckd       vdd       vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 a
 XNskw   skew_in   ckd       vss       vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ equal to the detector
 
 * copy loads
-XNskla  skl_y     skew_in   skl_s     vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four group kills and the edge kill
-XNsklb  skl_s     vss       vss       vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ equal to the device above
+XNskla  skl_y     skew_in   skl_s     vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ four group kills and the edge kill
+XNsklb  skl_s     vss       vss       vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ equal to the device above
 XPskla  skl_y     skew_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four group kills and the edge kill
 XPsklb  skl_y     vss       vdd       vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal to the device above
 XPskd   skd_y     skew_in   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay chain input
@@ -281,7 +281,7 @@ XN4 sel   sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 .ends group_select
 
 .subckt group_kill det hold sel wl_en vdd vss
-XN1 wl_en det  n1  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, holds the wordline until the amplifiers fire
+XN1 wl_en det  n1  vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ narrow, holds the wordline until the amplifiers fire
 XN2 n1    hold n2  vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four driver inputs and wire
 XN3 n2    sel  vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal to the device above
 XP1 wl_en det  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise restores the drivers next cycle

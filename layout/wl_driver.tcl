@@ -74,10 +74,10 @@ set c3 3.7
 
 device mn1 nfet 1.5  0.15 1 $c1 [expr {$nrow + 0.75}]  none
 device mn2 nfet 1.5  0.15 1 $c2 [expr {$nrow + 0.75}]  none
-device mn3a nfet 1.25 0.15 1 [expr {$c3 - 0.5}] [expr {$nrow + 0.625}] none
-device mn3b nfet 1.25 0.15 1 [expr {$c3 + 0.5}] [expr {$nrow + 0.625}] none
+device mn3a nfet 2.0  0.15 1 [expr {$c3 - 0.5}] [expr {$nrow + 1.0}]   none
+device mn3b nfet 2.0  0.15 1 [expr {$c3 + 0.5}] [expr {$nrow + 1.0}]   none
 device mp1 pfet 1.26 0.15 1 $c1 [expr {$prow + 0.63}]  none
-device mp2 pfet 1.26 0.15 1 $c2 [expr {$prow + 0.63}]  none
+device mp2 pfet 2.5  0.15 1 $c2 [expr {$prow + 1.25}]  none
 device mp3a pfet 2.5  0.15 1 [expr {$c3 - 0.5}] [expr {$prow + 1.25}]  none
 device mp3b pfet 2.5  0.15 1 [expr {$c3 + 0.5}] [expr {$prow + 1.25}]  none
 
@@ -92,7 +92,7 @@ foreach x [list $c1 $c2] {
 }
 
 foreach x [list [expr {$c3 - 0.5}] [expr {$c3 + 0.5}]] {
-    rect poly [expr {$x - 0.075}] [expr {$nrow + 1.3}] [expr {$x + 0.075}] [expr {$prow - 0.05}]
+    rect poly [expr {$x - 0.075}] [expr {$nrow + 2.05}] [expr {$x + 0.075}] [expr {$prow - 0.05}]
 }
 rect poly [expr {$c3 - 0.9}] [expr {$mid_y - 0.165}] [expr {$c3 + 0.575}] [expr {$mid_y + 0.165}]
 gate_contact [expr {$c3 - 0.9}] $mid_y
