@@ -145,7 +145,7 @@ XPdl5   det_dly_b dl4       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 XNdl5   det_dly_b dl4       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XNholda hold      we        hold_s    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static in reads, 2x for the stack
 XNholdb hold_s    det_dly_b vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the device above
-XPholda hold      we        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPholda hold      we        vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores hold into 20 fF of kill gates before the read after a write
 XPholdb hold      det_dly_b vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the device above
 
 * group selects, static through the cycle
