@@ -65,6 +65,10 @@ xbtrim0 high_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 .save v(vdd) v(q0) v(q1) v(q2) v(q3)
 
+* At the default tolerance the first read at ff_hot flipped with the step
+* limit, since the wordline and its kill are close there.
+.option reltol=3e-4
+
 .control
 set num_threads=1
 foreach cycle 0 1

@@ -301,6 +301,31 @@ wordline's time at fs_cold and 0.92 to 0.94 elsewhere (words bench). A tenth
 cell on the third segment brings it nearer a row. Eleven cells overshot to
 1.06 at tt and 1.04 at fs_cold (quick bench).
 
+1.26 Wordline fall after sense-enable
+-------------------------------------
+
+The wordline fell 77 ps after sense-enable at the far slice at tt and 117 ps
+at ss_cold (quick bench), because its 90 to 50 % fall took 40 to 57 ps and the
+kill path scales with the corner differently from the sense path. The
+output nfet of wl_driver went from 2.5 to 4.0 um and its en pfet from 1.26 to
+2.5 um, which brought the fall to about 29 ps at tt, and the kill's detector
+device went from 2.0 to 1.1 um to move the kill back behind the amplifiers.
+At 1.3 um the kill met 57 ps at ss_cold but left the wordline at 82.8 % at
+sense-enable at ff_hot. The first read after a write was killed late, because
+hold rose through a 0.42 um pull-up into about 20 fF of kill gates; that
+pull-up is 1.68 um. The quick bench then gave 47 ps at tt, 39 ps at ff_hot,
+55 ps at sf_hot, 58 ps at fs_cold and 63 ps at ss_cold, so the row stays
+pending at ss_cold.
+
+1.27 Power-up bench at the default tolerance
+--------------------------------------------
+
+The power-up bench at ff_hot read one to four bits wrong in seven of its
+eight forced states, and a copy with a 10 ps step gave a different count
+from the same state. In the failing read the wordline was killed at 36 % of
+its swing, with time steps of 100 ps around the edge. With reltol=3e-4, as
+the words bench uses, every state read right at ff_hot in 4.2 minutes.
+
 2. Read energy
 ==============
 

@@ -43,6 +43,7 @@ IO_GROUPS = [
     ("bitlines", r"Xmux"),
     ("write",    r"Xwrite"),
     ("sense",    r"Xsense"),
+    ("buffers",  r"Xbuffer"),
     ("output",   r"Xout"),
 ]
 
