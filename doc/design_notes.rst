@@ -518,6 +518,160 @@ with this array and these cells. A smaller bitcell under the kit's SRAM rules
 or a shorter bitline swing than the 100 mV limit needs margin for are the
 only levers large enough, and neither is within this design.
 
+2.3 Attempts on the revised budget
+----------------------------------
+
+The revised plan set a budget of 2.65 pJ from floors of about 2.4 pJ
+(architecture, section 5.3) and named its levers. The attempts below were
+made on the extracted timing core, and each split comes from
+``make energy-split`` at tt on the state named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Attempt
+     - Change
+     - Read energy at tt
+   * - 5
+     - Precharge restarted at sense-enable on reads, the dummy bitline's own
+       precharge, the write-extension chain and the data registers switched
+       on writes only, precharge devices 1.0 um (1.17)
+     - 4.33 pJ (energy bench)
+   * - 6
+     - Sense-enable and the skew stage at a row's load through one
+       se_buffer a slice, the replica column halved to 43 fF with codes 6,
+       4, 2 and 1, the dummy row at a row's load
+     - 4.22 pJ (energy bench, whole sign-off run before 1.25 to 1.27)
+   * - 7
+     - Faster wordline fall and later kill (1.26), ten dummy-row cells,
+       hold pull-up widened
+     - 4.21 pJ (energy-split deck at commit 54447e1)
+
+The split of attempt 7 against the floors and budget of the revised plan is
+listed below, in pJ. Attempt 4 is repeated from 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Part
+     - Attempt 4
+     - Attempt 7
+     - Floor
+     - Budget
+   * - Bitlines and column mux
+     - 1.05
+     - 0.85
+     - 0.49
+     - 0.52
+   * - Sense amplifiers
+     - 0.17
+     - 0.17
+     - 0.10
+     - 0.12
+   * - Sense-enable buffers
+     -
+     - 0.31
+     -
+     -
+   * - Output latches and q
+     - 0.21
+     - 0.21
+     - 0.12
+     - 0.15
+   * - Input and cycle registers
+     - 0.33
+     - 0.28
+     - 0.25
+     - 0.28
+   * - Clock, precharge, window, selects, cycle logic
+     - 0.70
+     - 0.78
+     - 0.40
+     - 0.45
+   * - Wordline kill and write extension
+     - 0.25
+     - 0.22
+     - 0.14
+     - 0.16
+   * - Row decoder, row and dummy paths
+     - 0.23
+     - 0.23
+     - 0.22
+     - 0.23
+   * - Four wordline-class drivers with their loads
+     - 0.89
+     - 0.92
+     - 0.58
+     - 0.60
+   * - Replica column, dummy bitline, its precharge
+     - 0.45
+     - 0.23
+     - 0.12
+     - 0.14
+   * - Total
+     - 4.28
+     - 4.21
+     - 2.42
+     - 2.65
+
+The halved dummy bitline saved what the plan expected of it. The bitlines
+saved 0.20 pJ, far short of the budget, because dV at code 1 stays near
+290 mV at tt (1.23): with a smaller differential the wordline at ff_hot has
+not reached 90 % when sense-enable fires. The sense-enable buffers cost
+0.31 pJ, which the plan counted inside the driver floor, and the drivers
+themselves did not fall, since the sense-enable net now swings a row's wire
+and four buffer inputs and the skew stage carries the same. The clocking
+part rose by 0.08 pJ with the wider precharge gates and the restart gates,
+and the precharge restarted at sense-enable returns the same charge earlier.
+The floors were not restated from a new probe of this state. The part above
+its floor is largest in the bitlines and the drivers, and the next lever is
+a kill that tracks the row at ff_hot, so that dV can come down to the 150 to
+200 mV of the plan.
+
+2.4 Read cycle at tt
+--------------------
+
+The read cycle below comes from a probe copy of the quick deck with the
+cycle's nets saved (tt, extracted core, the design of attempt 7, not kept in
+the project), read at 40 ns, in ps from the clock pin's half-supply
+crossing. The wordline and sense-enable are those of the far slice, and the
+dummy wordline is taken at the far replica gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - Time (ps)
+   * - cki rises
+     - 324
+   * - Precharge ends
+     - 463
+   * - Row clock rises
+     - 578
+   * - Dummy wordline rises at the replica cells
+     - 604
+   * - Detector fires
+     - 803
+   * - Row wordline rises
+     - 850
+   * - Sense-enable crosses half supply at the amplifier
+     - 995
+   * - Row wordline falls through half supply
+     - 1041
+   * - Bitline precharge restarts
+     - 1181
+   * - Dummy bitline precharge restarts
+     - 1183
+
+Against the probe of the built macro (architecture, section 5.3), the
+wordline now falls 46 ps after sense-enable rather than 86 ps, and the
+bitline precharge restarts 186 ps after sense-enable rather than 373 ps. The
+bitline restart and the reset's restart of the dummy bitline fall together
+at tt because both follow sense-enable by a similar depth of gates.
+
 3. Simulation time
 ==================
 
@@ -651,6 +805,58 @@ the device corners alone, within 1 ps in the write-margin bench. Note that the
 shortest write margin is at the fast corner (204 ps, nominal), where the
 wordline pulse is shortest, not at fs_cold where the row is judged with
 mismatch (437 ps mean). A 3-sigma run at ff_hot has not been made.
+
+Typical devices at the four corners of the supply and temperature box were
+added to the crossings. On the design of attempt 7 (commit 54447e1's
+circuits) only the quick bench was run there, once each, from
+``benches/crossings.toml``. The other benches of ``make crossings`` were not
+rerun on the revised design, and the table above is that of the earlier
+design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - quick, typical devices
+     - 1.62 V, -40 C
+     - 1.62 V, 125 C
+     - 1.98 V, -40 C
+     - 1.98 V, 125 C
+   * - errors, access (ns)
+     - 0, 1.66
+     - 0, 1.63
+     - 0, 1.09
+     - 0, 1.19
+   * - smallest dV (mV)
+     - 320
+     - 208
+     - 351
+     - 225
+   * - wordline at sense-enable (%)
+     - 98.7
+     - 98.4
+     - 98.1
+     - 97.0
+   * - load match, dummy and sense-enable
+     - 1.02, 0.96
+     - 0.94, 0.91
+     - 1.04, 0.96
+     - 1.02, 1.01
+   * - latch differential (mV)
+     - 131
+     - 83
+     - 140
+     - 93
+   * - wordline fall after sense-enable (ps)
+     - 52
+     - 61
+     - 38
+     - 47
+
+Every read was right across the box. The differential spans 208 to 351 mV
+there, a ratio of 1.69, inside the 2.0 of the specification, with its
+largest value at high supply and cold, as the review expected. The wordline
+fall at 1.62 V and 125 C, 61 ps, is past the 60 ps aimed at.
 
 5. Read model
 =============
