@@ -200,12 +200,7 @@ def wordline_levels(cycles, waves, wordlines, edges, following, level):
         if cycle.kind != "read":
             continue
         for end, sense in ((0, "se0"), (3, f"se{schedule.BITS - 1}")):
-            instant = first_crossing(waves["time"], waves[sense], level,
-                                     edges[index], following[index])
-            if instant is None:
-                raise ReadoutError(
-                    f"cycle {index}: {sense} does not rise through {level:.3f} V between "
-                    f"the clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
+            instant = sense_instant(waves, sense, level, index, edges, following)
             levels[(index, end)] = float(np.interp(instant, wordlines["time"],
                                                    wordlines[f"wl{end}"]))
     if not levels:
@@ -256,6 +251,15 @@ def farthest_from_one(ratios):
     return max(ratios, key=lambda ratio: abs(np.log(ratio)))
 
 
+def sense_instant(waves, sense, level, index, edges, following):
+    instant = first_crossing(waves["time"], waves[sense], level, edges[index], following[index])
+    if instant is None:
+        raise ReadoutError(
+            f"cycle {index}: {sense} does not rise through {level:.3f} V between "
+            f"the clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
+    return instant
+
+
 def differential_at_sense(cycles, sense_waves, pair_waves, true_name, complement_name,
                           edges, following, level):
     """Pair differential toward the expected bit when each bit's sense-enable
@@ -265,13 +269,7 @@ def differential_at_sense(cycles, sense_waves, pair_waves, true_name, complement
         if cycle.kind != "read":
             continue
         for bit in range(schedule.BITS):
-            sense = f"se{bit}"
-            instant = first_crossing(sense_waves["time"], sense_waves[sense], level,
-                                     edges[index], following[index])
-            if instant is None:
-                raise ReadoutError(
-                    f"cycle {index}: {sense} does not rise through {level:.3f} V between "
-                    f"the clock edges at {edges[index]:.3f} and {following[index]:.3f} ns")
+            instant = sense_instant(sense_waves, f"se{bit}", level, index, edges, following)
             true = np.interp(instant, pair_waves["time"], pair_waves[f"{true_name}{bit}"])
             complement = np.interp(instant, pair_waves["time"],
                                    pair_waves[f"{complement_name}{bit}"])

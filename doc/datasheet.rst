@@ -72,12 +72,37 @@ physical checkerboard every word therefore reads 0000 or 1111.
 
 Every cycle, idle and write cycles included, runs the same self-timed loop.
 The rising clock captures the inputs, ends precharge and raises the internal
-clock. The dummy wordline rises, the replica cells discharge the dummy
+clock cki. The dummy wordline rises, the replica cells discharge the dummy
 bitline, and its fall through the detector's threshold raises sense-enable
-and ends the wordline pulse. Precharge restarts once sense-enable has reached
-the far end of its net, and the output latch holds q until the next read. The
-reset is a level taken from the dummy bitline, so the macro reaches idle
-within one loop from any power-up state.
+and ends the wordline pulse. Sense-enable reaches each amplifier through a
+buffer of its own, and the row clock passes through the same driver, wire
+and buffer, so the bitline differential is set by the replica alone. On a
+read the bitline precharge restarts from sense-enable at the far slice,
+two gate delays after the amplifiers' pass gates have opened. On a write the
+bitline precharge waits for the reset, so that it never fights the write
+driver. The dummy bitline's precharge always waits for the reset, which
+holds sense-enable until the output latch has captured. The output latch
+holds q until the next read. The reset is a level taken from the dummy
+bitline, so the macro reaches idle within one loop from any power-up state.
+
+The events of a read at tt are listed below, in ps from the clock pin's
+half-supply crossing (probe copy of the quick bench, extracted core, far
+slice, design notes section 2.4).
+
+====================================================  =========
+Event                                                 Time (ps)
+====================================================  =========
+cki rises                                             324
+Precharge ends                                        463
+Row clock rises                                       578
+Dummy wordline rises at the replica cells             604
+Detector fires                                        803
+Row wordline rises                                    850
+Sense-enable crosses half supply at the amplifier     995
+Row wordline falls through half supply                1041
+Bitline precharge restarts                            1181
+Dummy bitline precharge restarts                      1183
+====================================================  =========
 
 The timing figures below come from the words bench (one word in every row
 written and read back from power-up, every q bit toggling on every read) in
@@ -295,8 +320,8 @@ lowest samples.
 5.1 Codes
 ---------
 
-The code sets how many of the replica column's sixteen cells discharge the
-dummy bitline. Every row of the specification uses code 1. The sense-enable
+The code sets how many of the replica column's nine cells discharge the
+dummy bitline (43 fF at tt). Every row of the specification uses code 1. The sense-enable
 delay below is measured from the internal clock to sense-enable at half
 supply, by the trim bench in the sign-off run at commit 422d12c.
 
@@ -514,7 +539,7 @@ extracted sense amplifier alone. The cells and their areas are listed below.
 Cell            Area (um2)   Layout
 ==============  ===========  =========================================================
 bitcell         13.7         2.42 x 4.62 um pitch, doc/plots/layout_bitcell.png
-replica_column  850          sixteen replica cells and 36 held-off cells,
+replica_column  631          nine replica cells and 16 held-off cells,
                              doc/plots/layout_replica_column.png
 wl_driver       33.5         doc/plots/layout_wl_driver.png
 sense_amp       115          common-centroid input pair (D A B B A D),

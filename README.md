@@ -11,8 +11,10 @@ self-timed cycle. Sense-enable comes from a replica bitline with matched timing:
 a dummy wordline, driven by a copy of the wordline driver and loaded by a dummy
 row, turns on replica cells in a dummy column, and a 2-bit trim sets how many
 of them discharge the dummy bitline. Sense-enable and the row clock are driven
-by further copies of the wordline driver, so the bitline differential at
-sense-enable is set by the replica alone. The timing core (bitcell, replica
+by further copies of the wordline driver, each into a wordline's load and
+through the same small buffer, so the bitline differential at sense-enable is
+set by the replica alone. On reads the bitline precharge restarts from
+sense-enable at the far slice. The timing core (bitcell, replica
 column, wordline driver and sense amplifier) is drawn in Magic and simulated
 from its extracted layout in every bench of the macro.
 
@@ -33,7 +35,7 @@ from its extracted layout in every bench of the macro.
      | (se)     | | (rclk)  |-> + 16 wl_dr. |------>| 4 column slices    |
      +-----+----+ +---------+ +--------------+       +---------+----------+
            | se                                                |
-           +-----> precharge, col_mux, sense_amp, write_driver, dout_latch
+           +-----> se_buffer, sense_amp, precharge, col_mux, write_driver, dout_latch
                                                                |
                                                            q3..q0
 ```
@@ -127,7 +129,7 @@ alone. The cells' areas are listed below.
 | Cell | Area (um2) |
 |---|---|
 | bitcell | 13.7 (2.42 by 4.62 um pitch) |
-| replica_column | 850 |
+| replica_column | 631 |
 | wl_driver | 33.5 |
 | sense_amp | 115 |
 
