@@ -106,15 +106,16 @@ Dummy bitline precharge restarts                      1183
 
 The timing figures below come from the words bench (one word in every row
 written and read back from power-up, every q bit toggling on every read) in
-the sign-off run at commit 422d12c, at trim code 1. The benches
+the sign-off run at commit 54447e1, at trim code 1. The benches
 ran with a 5 ns clock and moved every input 0.2 ns after the rising edge.
 
 ====================================  ========  ========  ========  ========  ========
 Figure                                tt        ss_cold   ff_hot    sf_hot    fs_cold
 ====================================  ========  ========  ========  ========  ========
-Read access, clock to q (ns)          1.27      2.00      0.99      1.52      1.58
-Bitline differential, smallest (mV)   411       343       358       349       381
-Wordline at sense-enable (% vdd)      99.9      100.5     96.3      98.2      101.1
+Read access, clock to q (ns)          1.32      2.04      1.04      1.59      1.63
+Bitline differential, smallest (mV)   290       321       231       237       289
+Wordline at sense-enable (% vdd)      98.2      99.6      91.3      95.2      100.8
+Wordline fall after sense-enable (ps) 48        64        39        57        60
 ====================================  ========  ========  ========  ========  ========
 
 The clock period and input hold time above are those of the benches. A
@@ -126,7 +127,7 @@ shorter period or a smaller hold time has not been characterised.
 Each row of the specification is listed below with its limit and its result
 at each corner where it is judged. Unless a row says otherwise, the figures
 come from transistors at trim code 1, and the model, trim-search and flow
-rows from their benches, all in the sign-off run at commit 422d12c.
+rows from their benches, all in the sign-off run at commit 54447e1.
 
 .. list-table::
    :header-rows: 1
@@ -155,21 +156,21 @@ rows from their benches, all in the sign-off run at commit 422d12c.
      - 0
    * - Read access, clock to q (ns)
      - 4.5 max
-     - 1.27
-     - 2.00
-     - 0.99
-     - 1.52
-     - 1.58
+     - 1.32
+     - 2.04
+     - 1.04
+     - 1.59
+     - 1.63
    * - Bitline differential at sense-enable, smallest read (mV)
      - 100 min
-     - 411
-     - 343
-     - 358
-     - 349
-     - 381
+     - 290
+     - 321
+     - 231
+     - 237
+     - 289
    * - Largest over smallest differential across corners
      - 2.0 max
-     - 1.20 (tt over ss_cold)
+     - 1.39 (ss_cold over ff_hot)
      -
      -
      -
@@ -183,23 +184,23 @@ rows from their benches, all in the sign-off run at commit 422d12c.
      - yes
    * - Sense-enable delay, code 3 over code 0
      - 1.6 min
-     - 2.56
+     - 1.74
      -
      -
      -
      -
    * - Read energy per access (pJ)
      - 2.0 max
-     - 4.28 (not met)
+     - 4.21 (out of reach, pending)
      -
      -
      -
      -
    * - Sense-amplifier offset sigma, 40 samples, extracted (mV)
      - 15 max
-     - 9.68
-     - 9.31
-     - 9.92
+     - 10.6
+     - 10.2
+     - 11.0
      -
      -
    * - Read static noise margin, lowest of 40 samples, schematic (mV)
@@ -211,11 +212,11 @@ rows from their benches, all in the sign-off run at commit 422d12c.
      -
    * - Model against transistors, differential at sense-enable (%)
      - 15 max
-     - 9.79
-     - 7.52
-     - 6.34
-     - 7.58
-     - 8.22
+     - 9.51
+     - 2.64
+     - 12.08
+     - 12.07
+     - 7.46
    * - Trim-search bench, failed checks
      - 0
      - 0
@@ -253,7 +254,7 @@ rows from their benches, all in the sign-off run at commit 422d12c.
      -
    * - Read access at typical, stretch (ns)
      - 3.0 max
-     - 1.27
+     - 1.32
      -
      -
      -
@@ -261,7 +262,7 @@ rows from their benches, all in the sign-off run at commit 422d12c.
    * - Modelled read-failure probability, searched code, stretch
      - 1e-6 max
      -
-     - 5.1e-99
+     - 4.1e-95
      -
      -
      -
@@ -288,11 +289,11 @@ The project adds the rows below to those of the specification.
      -
    * - Selected wordline when sense-enable crosses half supply (% vdd)
      - 90 min
-     - 99.9
-     - 100.5
-     - 96.3
      - 98.2
-     - 101.1
+     - 99.6
+     - 91.3
+     - 95.2
+     - 100.8
    * - Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point
      - 0
      - 0
@@ -300,17 +301,53 @@ The project adds the rows below to those of the specification.
      - 0
      -
      -
+   * - Dummy wordline rise over the row wordline's
+     - 0.9 to 1.1
+     - 1.04
+     - 0.96
+     - 0.97
+     - 1.05
+     - 0.94
+   * - Sense-enable rise over the row wordline's
+     - 0.9 to 1.1
+     - 1.03
+     - 0.92
+     - 0.99
+     - 0.96
+     - 0.92
+   * - Latch differential at sense-enable, smallest read (mV)
+     - 60 min
+     - 121
+     - 145
+     - 90
+     - 88
+     - 135
+   * - Lowest line of the read pair when precharge ends (% vdd)
+     - 98 min
+     - 100.3
+     - 99.9
+     - 100.4
+     - 100.3
+     - 100.3
+   * - Wordline fall after sense-enable, latest read (ps)
+     - 60 max
+     - 48
+     - 64 (pending)
+     - 39
+     - 57
+     - 60
    * - Write margin at code 0, 3-sigma point of 40 samples (ps)
      - 0 min
      -
-     - 629 (make write-margin-ss)
+     - 484 (make write-margin-ss)
+     - 172
      -
-     -
-     - 361
+     - 431
 
-The write margin at ss_cold runs outside CI for its time, as
-`make write-margin-ss`; its figure comes from the sign-off run at commit
-b67a498, before the bench moved. The snm bench judges only its worst
+The write margin ends at the earlier of the wordline leaving 90 % and the
+bitline precharge turning on. The ss_cold run stays outside CI for its time,
+as `make write-margin-ss`; its figure comes from that target on commit
+54447e1's design. The snm bench judges only its worst
 corner's lowest sample, and the tt and sf_hot figures above are those
 lowest samples.
 
@@ -323,15 +360,16 @@ lowest samples.
 The code sets how many of the replica column's nine cells discharge the
 dummy bitline (43 fF at tt). Every row of the specification uses code 1. The sense-enable
 delay below is measured from the internal clock to sense-enable at half
-supply, by the trim bench in the sign-off run at commit 422d12c.
+supply at the far amplifier, by the trim bench in the sign-off run at commit
+54447e1.
 
 ====  =============  =======  =======  =======  =======  =======
 Code  Replica cells  tt       ss_cold  ff_hot   sf_hot   fs_cold
 ====  =============  =======  =======  =======  =======  =======
-0     16             580 ps   865 ps   462 ps   697 ps   710 ps
-1     10             629 ps   950 ps   496 ps   752 ps   767 ps
-2     3              875 ps   1461 ps  669 ps   1051 ps  1082 ps
-3     1              1482 ps  2696 ps  1181 ps  2116 ps  1817 ps
+0     6              616 ps   911 ps   487 ps   746 ps   751 ps
+1     4              672 ps   1013 ps  526 ps   806 ps   820 ps
+2     2              809 ps   1310 ps  626 ps   966 ps   1012 ps
+3     1              1070 ps  1828 ps  826 ps   1318 ps  1325 ps
 ====  =============  =======  =======  =======  =======  =======
 
 The plot doc/plots/trim_codes.png shows these delays beside the model's
@@ -417,7 +455,7 @@ t_se - t_skew. The model integrates the dummy bitline's fall to the trip
 voltage, adds the residual and integrates the bitline over that time.
 
 The offset is Gaussian with the specification's limit of 15 mV sigma, rather
-than the 9.9 mV measured, so the probabilities hold for any amplifier that
+than the 11.0 mV measured, so the probabilities hold for any amplifier that
 passes sign-off. A read of the whole array fails when any of the four
 amplifiers' offsets exceeds the differential in either direction. The
 cell-current spread is not included. The searched code is the code the trim
@@ -440,54 +478,52 @@ corner.
      - Fail, code 1
      - Fail, code 2
    * - tt
-     - 288
-     - 370
-     - 721
-     - 962
-     - 1.2e-81
-     - 2.0e-133
-     - below 1e-300
+     - 187
+     - 271
+     - 506
+     - 812
+     - 6.5e-35
+     - 3.8e-72
+     - 7.8e-249
    * - ss_cold
-     - 275
-     - 318
-     - 405
-     - 658
-     - 1.2e-74
-     - 5.1e-99
-     - 8.6e-160
+     - 248
+     - 311
+     - 402
+     - 502
+     - 6.8e-61
+     - 4.1e-95
+     - 6.2e-158
    * - ff_hot
-     - 285
-     - 367
-     - 777
-     - 1400
-     - 1.1e-79
-     - 1.8e-131
-     - below 1e-300
+     - 133
+     - 210
+     - 449
+     - 886
+     - 3.0e-18
+     - 4.1e-44
+     - 2.6e-196
    * - sf_hot
-     - 266
-     - 338
-     - 624
-     - 821
-     - 9.2e-70
-     - 1.3e-111
-     - below 1e-300
+     - 133
+     - 204
+     - 406
+     - 675
+     - 2.9e-18
+     - 2.2e-41
+     - 1.1e-160
    * - fs_cold
-     - 287
-     - 352
-     - 560
-     - 786
-     - 8.1e-81
-     - 2.8e-121
-     - 7.6e-305
+     - 199
+     - 273
+     - 463
+     - 597
+     - 1.4e-39
+     - 1.3e-73
+     - 1.0e-208
 
-Code 3 gives below 1e-300 at every corner. At codes 2 and 3 the sense
-input stops following the column as the mux's PMOS path turns off, which is
-why dV rises less than the dummy bitline's delay. With the searched code 1,
-the stretch row's failure probability at ss_cold is 5.1e-99, far below its
-1e-6 bound. These figures assume every amplifier and cell at its nominal
-corner behaviour apart from the offset, so they bound only that mechanism.
-A 15 mV sigma offset would need a differential below about 80 mV to reach
-1e-6, against 275 mV at code 0 at the slowest corner.
+Code 3 gives 1.5e-244 at ss_cold and below 1e-300 elsewhere. With the
+searched code 1, the stretch row's failure probability at ss_cold is 4.1e-95,
+far below its 1e-6 bound. These figures assume every amplifier and cell at
+its nominal corner behaviour apart from the offset, so they bound only that
+mechanism. A 15 mV sigma offset would need a differential below about 80 mV
+to reach 1e-6, against 133 mV at code 0 at ff_hot and sf_hot, the smallest.
 
 The model's error against the transistors' differential in the same runs is
 in section 4, and doc/plots/model_vs_transistors.png plots each read.
@@ -503,14 +539,15 @@ The figures of this datasheet come from the runs below.
 
    * - Run
      - Figures
-   * - ``signoff run signoff/sram.toml`` at commit 422d12c, in a fresh clone
-       (CI, 61 minutes on 8 cores)
+   * - ``signoff run signoff/sram.toml`` at commit 54447e1, in a fresh clone
+       (CI on 8 cores)
      - Sections 3 to 6 and 8, and every plot but the layouts
    * - ``signoff run signoff/timing_core.toml`` in the same CI run
      - Section 9
-   * - ``signoff run signoff/sram.toml`` at commit b67a498, and
-       ``make write-margin-ss``
+   * - ``make write-margin-ss`` on the design of commit 54447e1
      - The write margin at ss_cold in section 4
+   * - A probe copy of the quick bench at tt (not kept), design notes 2.4
+     - The read events of section 3
 
 The plots in doc/plots are drawn by ``make plots`` (tools/plot_datasheet.py,
 tools/plot_read.py and tools/plot_layout.py) from the sign-off run, and each
@@ -520,11 +557,12 @@ of the datasheet's plots names its run in a footer.
 ==============
 
 The energy bench reads at tt, at code 1, with every input switching, and
-integrates the supply current over one read cycle. It gives 4.28 pJ per access
-in the sign-off run at commit 422d12c, above the 2.0 pJ limit. The split by
-block (``make energy-split``) and the four attempts to reduce it are recorded
-in the design notes, section 2, where the floors of the parts with the drawn
-cells add to 2.13 pJ.
+integrates the supply current over one read cycle. It gives 4.21 pJ per access
+in the sign-off run at commit 54447e1, above the 2.0 pJ limit, which is out of
+reach in this architecture: the floors of its parts add to about 2.4 pJ. The
+split by block (``make energy-split``), the seven attempts to reduce it and
+each part against its floor and the 2.65 pJ budget are recorded in the design
+notes, section 2.
 
 9. Timing core layout
 =====================
@@ -532,7 +570,7 @@ cells add to 2.13 pJ.
 The bitcell, the replica column, the wordline driver and the sense amplifier
 are drawn by Magic Tcl scripts under the kit's ordinary logic rules and pass
 `signoff run signoff/timing_core.toml`: zero DRC errors, an LVS match on each
-cell, and an offset sigma of 9.92 mV at worst (ff_hot) over 40 samples of the
+cell, and an offset sigma of 11.0 mV at worst (ff_hot) over 40 samples of the
 extracted sense amplifier alone. The cells and their areas are listed below.
 
 ==============  ===========  =========================================================
@@ -561,11 +599,17 @@ The rows below are not met and stand in signoff/pending with their reasons.
      - Reason
    * - Read energy per access, tt
      - 2.0 pJ max
-     - 4.28 pJ
-     - Four attempts are recorded in the design notes, section 2. With the
-       drawn cells, the floors of the parts add to 2.13 pJ, above the limit.
+     - 4.21 pJ
+     - Out of reach in this architecture, with three attempts as records;
+       the parts' floors add to about 2.4 pJ (design notes, section 2).
+   * - Wordline fall after sense-enable, latest read
+     - 60 ps max
+     - 63.5 ps at ss_cold
+     - A later kill leaves the wordline below 90 % at sense-enable at
+       ff_hot (design notes, 1.26).
 
 One planted fault is a listed miss rather than a row: a dummy-wordline riser
-drawn on poly moves the sense-enable span at tt only from 2.56 to 1.69, above
-the 1.6 limit, so se_span does not catch it. A second layout slip, which ties
-two replica rows to their rails, brings the span to 1.50 and is caught.
+drawn on poly slows every code together, so the sense-enable span at tt stays
+above the 1.6 limit and se_span does not catch it. A second layout slip,
+which ties two replica rows to their rails, brings the span to 1.16 and is
+caught.

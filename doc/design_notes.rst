@@ -744,6 +744,72 @@ minute for the timing core. On a two-core machine the run would pass the
 two-hour limit. The words bench at the tighter tolerance (104 core-minutes)
 and the serial model runs of the fault are the places to cut.
 
+The revised macro's CI run (commit 54447e1, fresh clone, 8 cores) took 55
+minutes, with ``make write-margin-ss`` running beside it on one core for its
+first 38 minutes. The words bench now writes and reads one word a row, 45
+cycles against 79, and the write margin is judged at ff_hot as well as
+fs_cold. The core time of each bench, from each run's first and last file,
+is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Longest run (min)
+   * - write_margin
+     - 40 samples at fs_cold and at ff_hot
+     - 70.1
+     - 1.0
+   * - words
+     - 5 corners
+     - 63.1
+     - 14.1
+   * - pattern
+     - 4 quarters at tt
+     - 46.2
+     - 11.7
+   * - offset
+     - 120 samples
+     - 38.8
+     - 0.4
+   * - model
+     - 5 corners
+     - 16.0
+     - 3.2
+   * - powerup
+     - 3 corners
+     - 15.6
+     - 5.3
+   * - trim
+     - 5 corners
+     - 8.6
+     - 2.0
+   * - hazard
+     - 3 corners
+     - 7.0
+     - 2.4
+   * - energy
+     - tt
+     - 4.7
+     - 4.7
+   * - flow, snm, logic
+     - once, 200 samples, once
+     - 4.9
+     - 2.9
+
+That is 275 core-minutes for the rows. The faults took 13 minutes after
+them and the timing core 2. The 40 minutes aimed at were not reached.
+The words run at ss_cold (14.1 minutes) is past the 12 minutes aimed at for
+one run; it ran beside seven others. The offset and hazard benches grew with
+the macro's column behind the amplifier (1.5 and 2.3 times their earlier
+time), and the write margin at ff_hot added about 35 core-minutes. On a
+two-core machine the rows alone would take about 2.3 hours, past the CI
+limit; the write-margin samples and the pattern quarters are the places to
+cut next.
+
 4. Crossings
 ============
 
@@ -932,5 +998,16 @@ With the equalizer left on (tests/faults/equalizer_on.patch) the read at tt
 gives 302 mV while the model stays at 370 mV, an error of 22.8 % (model bench
 in a patched copy at tt, with attempt 4 applied to that run's data).
 
-The model bench takes about 6 minutes a corner on one core, most of it the
-short read of the whole macro, and holds up to 3.2 GB while that runs.
+On the revised macro (codes 6, 4, 2 and 1, 43 fF of dummy bitline, buffered
+sense-enable) the model takes the dummy wordline at the gate of the replica
+cell that conducts at every code, and sense-enable at each amplifier's
+buffer. It stays within the row at every corner: 9.51 % at tt, 2.64 % at
+ss_cold, 12.08 % at ff_hot, 12.07 % at sf_hot and 7.46 % at fs_cold (CI run
+of commit 54447e1). It is still low, and t_dbl is still short (111 against
+125 ps at tt), so the riser's delay was not the whole cause. The equalizer
+fault gives 17 to 33 % in the same run and is caught at every corner.
+
+The model bench took about 6 minutes a corner on one core, of which the
+detector's DC sweep took 2.4 minutes under the sign-off's gmin stepping. A
+400 ns ramp now gives the same threshold within 1.3 mV at tt in 7 s, and the
+bench takes 2 to 3 minutes a corner.

@@ -60,10 +60,9 @@ so they must be static while cen is low.
 ## 3. Results
 
 Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
-clone (the CI run of commit 422d12c), at trim code 1 unless a code is named.
-The
-bitcell, the replica column, the wordline driver and the sense amplifier are
-simulated from their extracted layouts and the other cells from their
+clone (the CI run of commit 54447e1), at trim code 1 unless a code is named.
+The bitcell, the replica column, the wordline driver and the sense amplifier
+are simulated from their extracted layouts and the other cells from their
 schematics. The corners are those of the specification: tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 125 C), sf_hot (1.62 V, 125 C) and
 fs_cold (1.62 V, -40 C).
@@ -74,56 +73,64 @@ The specification's rows are summarised first.
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse | 0 | 0 | pattern, tt, quarters 0 to 3 |
 | Bits read wrong, one word in every row from power-up | 0 | 0 | words, every corner |
-| Read access, clock to data | 4.5 ns max | 2.00 ns | words, ss_cold |
-| Bitline differential at sense-enable, smallest read | 100 mV min | 343 mV | words, ss_cold |
-| Largest over smallest differential across corners | 2.0 max | 1.20 | words, tt over ss_cold |
+| Read access, clock to data | 4.5 ns max | 2.04 ns | words, ss_cold |
+| Bitline differential at sense-enable, smallest read | 100 mV min | 231 mV | words, ff_hot |
+| Largest over smallest differential across corners | 2.0 max | 1.39 | words, ss_cold over ff_hot |
 | Sense-enable delay monotonic over the codes | monotonic | monotonic | trim, every corner |
-| Sense-enable delay, code 3 over code 0 | 1.6 min | 2.56 | trim, tt |
-| Read energy per access | 2.0 pJ max | 4.28 pJ (not met) | energy, tt |
-| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | 9.92 mV | offset, ff_hot |
+| Sense-enable delay, code 3 over code 0 | 1.6 min | 1.74 | trim, tt |
+| Read energy per access | 2.0 pJ max | 4.21 pJ (out of reach, pending) | energy, tt |
+| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | 11.0 mV | offset, ff_hot |
 | Read static noise margin, lowest of 40 samples, schematic | 100 mV min | 276 mV | snm, sf_hot |
-| Model against transistors, differential at sense-enable | 15 % max | 9.79 % | model, tt (6.3 to 8.2 % elsewhere) |
+| Model against transistors, differential at sense-enable | 15 % max | 12.1 % | model, ff_hot and sf_hot (2.6 to 9.5 % elsewhere) |
 | Trim-search bench, failed checks | 0 | 0 | logic |
 | Trim search after reset, unknown outputs | 0 | 0 | logic |
 | Trim search, worst setup slack, slow and fast libraries, 5 % derate | 0 ns min | 1.74 ns | flow |
 | Trim search, worst hold slack, slow and fast libraries, 5 % derate | 0 ns min | 0.19 ns | flow |
 | Trim search, routing and DRC violations | 0 | 0 | flow |
-| Read access at typical (stretch) | 3.0 ns max | 1.27 ns | words, tt |
-| Modelled read-failure probability, searched code (stretch) | 1e-6 max | 5.1e-99 | model, ss_cold |
+| Read access at typical (stretch) | 3.0 ns max | 1.32 ns | words, tt |
+| Modelled read-failure probability, searched code (stretch) | 1e-6 max | 4.1e-95 | model, ss_cold |
 
 The project's own rows are listed below.
 
 | Row | Limit | Result | Bench and corner |
 |---|---|---|---|
 | Bits read wrong after each forced control state | 0 | 0 | powerup, tt, ss_cold, ff_hot |
-| Selected wordline at sense-enable's half-supply crossing | 90 % min | 96.3 % | words, ff_hot |
+| Selected wordline at sense-enable's half-supply crossing | 90 % min | 91.3 % | words, ff_hot |
 | Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point | 0 | 0 | hazard, tt, ss_cold, ff_hot |
-| Write margin at code 0, 3-sigma point of 40 samples | 0 ps min | 361 ps | write_margin, fs_cold |
+| Write margin at code 0, 3-sigma point of 40 samples | 0 ps min | 172 ps | write_margin, ff_hot (431 ps at fs_cold) |
+| Dummy wordline rise over the row wordline's | 0.9 to 1.1 | 0.94 to 1.05 | words, fs_cold to sf_hot |
+| Sense-enable rise over the row wordline's | 0.9 to 1.1 | 0.92 to 1.03 | words, fs_cold to tt |
+| Latch differential at sense-enable, smallest read | 60 mV min | 87.5 mV | words, sf_hot |
+| Lowest line of the read pair when precharge ends | 98 % min | 99.9 % | words, ss_cold |
+| Wordline fall after sense-enable, latest read | 60 ps max | 63.5 ps (not met, pending) | words, ss_cold |
 
-The words bench gives the read path at each corner as follows.
+The words bench gives the read path at each corner as follows. The wordline
+fall is the time from sense-enable at the far amplifier crossing half supply
+to the selected wordline falling through it, latest read.
 
-| Corner | Access (ns) | Smallest differential (mV) | Wordline at sense-enable (%) |
-|---|---|---|---|
-| tt | 1.27 | 411 | 99.9 |
-| ss_cold | 2.00 | 343 | 100.5 |
-| ff_hot | 0.99 | 358 | 96.3 |
-| sf_hot | 1.52 | 349 | 98.2 |
-| fs_cold | 1.58 | 381 | 101.1 |
+| Corner | Access (ns) | Smallest differential (mV) | Latch differential (mV) | Wordline at sense-enable (%) | Wordline fall (ps) |
+|---|---|---|---|---|---|
+| tt | 1.32 | 290 | 121 | 98.2 | 48 |
+| ss_cold | 2.04 | 321 | 145 | 99.6 | 64 |
+| ff_hot | 1.04 | 231 | 90 | 91.3 | 39 |
+| sf_hot | 1.59 | 237 | 88 | 95.2 | 57 |
+| fs_cold | 1.63 | 289 | 135 | 100.8 | 60 |
 
-The trim bench gives the sense-enable delay from cki at each code. Code 0
-turns on 16 replica cells, code 1 ten, code 2 three and code 3 one.
+The trim bench gives the sense-enable delay from cki to the far amplifier at
+each code. Code 0 turns on six replica cells, code 1 four, code 2 two and
+code 3 one, on a dummy bitline of 43 fF.
 
 | Corner | Code 0 (ps) | Code 1 (ps) | Code 2 (ps) | Code 3 (ps) | Span |
 |---|---|---|---|---|---|
-| tt | 580 | 629 | 875 | 1482 | 2.56 |
-| ss_cold | 865 | 950 | 1461 | 2696 | 3.12 |
-| ff_hot | 462 | 496 | 669 | 1181 | 2.56 |
-| sf_hot | 697 | 752 | 1051 | 2116 | 3.04 |
-| fs_cold | 710 | 767 | 1082 | 1817 | 2.56 |
+| tt | 616 | 672 | 809 | 1070 | 1.74 |
+| ss_cold | 911 | 1013 | 1310 | 1828 | 2.01 |
+| ff_hot | 487 | 526 | 626 | 826 | 1.70 |
+| sf_hot | 746 | 806 | 966 | 1318 | 1.77 |
+| fs_cold | 751 | 820 | 1012 | 1325 | 1.76 |
 
 The drawn timing core passes `signoff run signoff/timing_core.toml` in the same
 CI run: zero DRC errors, an LVS match on every cell, and an offset sigma of
-9.92 mV at worst (ff_hot) over 40 samples on the extracted sense amplifier
+11.0 mV at worst (ff_hot) over 40 samples on the extracted sense amplifier
 alone. The cells' areas are listed below.
 
 | Cell | Area (um2) |
@@ -137,8 +144,9 @@ The datasheet, `doc/datasheet.rst`, gives the ports, timing, every row per
 corner, the trim search, the read-failure probability per code and the
 layout. Its plots in `doc/plots` (read waveform, trim codes, model against
 transistors, offset histogram, SNM butterfly and the drawn cells) are drawn by
-`make plots`. Rows not met are listed in `signoff/pending`. The write margin at ss_cold (3-sigma point 629 ps, in the CI run
-of b67a498) moved out of CI for its run time and is `make write-margin-ss`.
+`make plots`. Rows not met are listed in `signoff/pending`. The write margin
+at ss_cold runs outside CI for its time as `make write-margin-ss`; its 3-sigma
+point was 484 ps at commit 54447e1's design.
 
 ## 4. Use
 
@@ -150,12 +158,12 @@ installed from requirements.txt. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs
-`make test` and prints `signoff/pending`. At 422d12c it took 61 minutes on 8
-cores in a fresh clone: 34 minutes for the rows of signoff/sram.toml, 26 for
-its five planted faults (the model bench under the equalizer fault runs its
-five corners one after another) and about a minute for the timing core. That
-is twice the 30 minutes aimed at. Sign-off runs at most as many simulations
-at once as the free memory allows at 3.3 GB each (7 on a 24 GB machine).
+`make test` and prints `signoff/pending`. At 54447e1 it took 55 minutes on 8
+cores in a fresh clone, about 275 core-minutes of simulation for the rows,
+with `make write-margin-ss` running beside it on one core. That is past the
+30 minutes aimed at (design notes, section 3). Sign-off runs at most as many
+simulations at once as the free memory allows at 3.3 GB each (7 on a 24 GB
+machine).
 
 The make targets are listed below.
 
