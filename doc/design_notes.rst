@@ -280,8 +280,9 @@ stage. Combined with the matched skew stage of 1.21, the detector fired
 before the row wordline had risen: it peaked at 37 to 52 % at tt and 15 to
 32 % at ff_hot, and the quick bench read wrong words at every corner. Codes
 6, 5, 2 and 1 left ff_hot unable to reach 90 %. Codes 6, 4, 2 and 1 read
-every word at every corner, with 291 mV at tt, 324 mV at ss_cold and 223 mV
-at ff_hot (quick bench). The 150 to 200 mV aimed at for tt is therefore not
+every word at tt, ss_cold and ff_hot, the three corners run, with 291 mV at
+tt, 324 mV at ss_cold and 223 mV at ff_hot (quick bench); the whole sign-off
+run later read every word at all five corners. The 150 to 200 mV aimed at for tt is therefore not
 reached: at ff_hot the kill follows the detector so closely that a smaller
 differential leaves the wordline below 90 % at sense-enable.
 
@@ -297,7 +298,8 @@ segment less, which gave 1.01 at tt and 0.96 at sf_hot.
 ------------------------------------
 
 With nine dummy-row cells the dummy wordline rose in 0.88 times a row
-wordline's time at fs_cold and 0.92 to 0.94 elsewhere (words bench). A tenth
+wordline's time at fs_cold and 0.92 to 0.94 elsewhere (words bench, whole
+sign-off run at the 6, 4, 2 and 1 code table). A tenth
 cell on the third segment brings it nearer a row. Eleven cells overshot to
 1.06 at tt and 1.04 at fs_cold (quick bench).
 
@@ -325,6 +327,28 @@ eight forced states, and a copy with a 10 ps step gave a different count
 from the same state. In the failing read the wordline was killed at 36 % of
 its swing, with time steps of 100 ps around the edge. With reltol=3e-4, as
 the words bench uses, every state read right at ff_hot in 4.2 minutes.
+
+1.28 Known limits of the timing figures
+--------------------------------------
+
+The words and quick benches keep ngspice's time steps up to 100 ps at
+reltol=3e-4. A probe copy of the quick deck at 10 ps steps moved the
+smallest differential at tt from 181 to 205 mV and the wordline at
+sense-enable at ff_hot from 86.6 to 90.2 % on an intermediate design, so the
+rise-time ratios, the wordline level at ff_hot (91.3 % in the CI run) and
+the wordline fall carry errors of a few percent from the step. These rows
+are judged at the benches' own steps.
+
+The dummy wordline's load is the same at every code in gates and wire, but
+only replica cells that store 0 form a channel under their gate, so the load
+it sees while switching still moves with the code. A standalone deck of the
+earlier column gave a rise ratio of 0.77 at code 3 against 1.03 at code 1;
+the load_match rows are judged at code 1 only.
+
+The dummy row carries no wire of its own beyond its cells, which assumes
+that the dummy wordline is routed only as far as the replica column. If a
+floorplan takes it across the array, its bare wire (about 6.8 fF) must be
+counted against the dummy-row cells again.
 
 2. Read energy
 ==============
