@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# readout.py -- figures from the words and pattern bench waveforms
+# readout.py -- figures from the memory bench waveforms
 # ==============================================================================
 
 import os
@@ -389,6 +389,16 @@ def figures(bench, quarter, waves, vdd, wordlines=None, timing=None, columns=Non
         results["wl_fall_lag_ps"] = (fall - sense) * 1e3
         results["t_se_far_ns"] = sense
         results["t_wl_fall_ns"] = fall
+    if bench == "interleave":
+        # No access time here. A read that fails to move q would void the
+        # run, and with it the error count that this bench is for.
+        if timing is None:
+            raise ReadoutError("the interleave bench needs its timing waveforms")
+        margins = sense_margins(cycles, waves, edges, following, level)
+        latch = differential_at_sense(cycles, waves, timing, "sa", "sb",
+                                      edges, following, level)
+        results["dv_sense_mv"] = min(margins.values()) * 1e3
+        results["dv_latch_mv"] = min(latch.values()) * 1e3
     return results
 
 
@@ -404,7 +414,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if len(argv) != 1 or argv[0] not in schedule.DATA_FILE:
-            raise ReadoutError("usage: readout.py words|pattern")
+            raise ReadoutError("usage: readout.py words|pattern|quick|interleave")
         bench = argv[0]
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
@@ -428,6 +438,9 @@ def main(argv=None):
                                     schedule.TIMING_VECTORS)
             columns = load_waveforms(Path(folder) / schedule.COLUMN_FILE,
                                      schedule.COLUMN_VECTORS)
+        if bench == "interleave":
+            timing = load_waveforms(Path(folder) / schedule.TIMING_FILE,
+                                    schedule.TIMING_VECTORS)
         results = figures(bench, quarter, waves, vdd, wordlines, timing, columns)
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)

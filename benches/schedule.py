@@ -1,5 +1,5 @@
 # ==============================================================================
-# schedule.py -- cycle schedules of the words and pattern benches
+# schedule.py -- cycle schedules of the memory benches
 # ==============================================================================
 
 from dataclasses import dataclass
@@ -9,8 +9,9 @@ from dataclasses import dataclass
 # ------------------------------------------------------------------------------
 FIRST_EDGE_NS = 10.0
 INPUT_DELAY_NS = 0.2
-PERIOD_NS = {"words": 5.0, "pattern": 4.0, "quick": 5.0}
-DATA_FILE = {"words": "words.data", "pattern": "pattern.data", "quick": "quick.data"}
+PERIOD_NS = {"words": 5.0, "pattern": 4.0, "quick": 5.0, "interleave": 5.0}
+DATA_FILE = {"words": "words.data", "pattern": "pattern.data", "quick": "quick.data",
+             "interleave": "interleave.data"}
 WORDLINE_FILE = "wordlines.data"
 WORDLINE_VECTORS = ("time", "wl0", "wl3")
 TIMING_FILE = "timing.data"
@@ -172,6 +173,55 @@ def pattern_schedule(quarter):
     return Schedule("pattern", tuple(cycles), idle(writes[0], flip))
 
 
+# ------------------------------------------------------------------------------
+# Interleave bench, reads and writes mixed across rows and groups
+# ------------------------------------------------------------------------------
+# Word 21 is row 5, group 1. These nine cycles misread at ss_cold, sf_hot
+# and ff_hot on the macro they were found on, so they are kept as they are.
+INTERLEAVE_CASE = (
+    ("write", 0, 0, 0b0000),
+    ("write", 5, 1, 0b0000),
+    ("read",  0, 0, None),
+    ("write", 0, 0, 0b1111),
+    ("read",  5, 1, None),
+    ("read",  0, 0, None),
+    ("write", 5, 1, 0b1111),
+    ("read",  0, 0, None),
+    ("read",  5, 1, None),
+)
+
+# Groups 2 and 3 in rows 3, 10 and 15 with mixed data, so every column of
+# every group reads both senses. Adds a read right after a write of the
+# same word, and a read right after a write to another row of the read
+# word's own group with every column written the other way.
+INTERLEAVE_TAIL = (
+    ("write", 10, 2, 0b0101),
+    ("read",  10, 2, None),
+    ("write", 15, 3, 0b1010),
+    ("read",  10, 2, None),
+    ("read",  15, 3, None),
+    ("write", 15, 2, 0b1010),
+    ("read",  10, 2, None),
+    ("read",  15, 2, None),
+    ("write", 3,  3, 0b0101),
+    ("read",  3,  3, None),
+    ("read",  5,  1, None),
+)
+
+
+def interleave_schedule():
+    contents = {}
+    accesses = []
+    for kind, row, group, value in INTERLEAVE_CASE + INTERLEAVE_TAIL:
+        if kind == "write":
+            contents[(row, group)] = value
+            accesses.append(write(row, group, value))
+        else:
+            accesses.append(read(row, group, contents[(row, group)]))
+    opening = [idle(accesses[0]), idle(accesses[0])]
+    return Schedule("interleave", tuple(opening + accesses), opening[0])
+
+
 def build(name, quarter=0):
     if name == "words":
         return words_schedule()
@@ -179,4 +229,6 @@ def build(name, quarter=0):
         return pattern_schedule(quarter)
     if name == "quick":
         return quick_schedule()
+    if name == "interleave":
+        return interleave_schedule()
     raise ValueError(f"unknown bench {name!r}")

@@ -72,9 +72,10 @@ MACRO_PORTS = ("clk", "cen", "wen", "a5", "a4", "a3", "a2", "a1", "a0",
                "q3", "q2", "q1", "q0", "vdd", "0")
 
 TITLES = {
-    "words":   "poise_sram words testbench",
-    "quick":   "poise_sram quick read and write testbench",
-    "pattern": "poise_sram checkerboard pattern testbench",
+    "words":      "poise_sram words testbench",
+    "quick":      "poise_sram quick read and write testbench",
+    "pattern":    "poise_sram checkerboard pattern testbench",
+    "interleave": "poise_sram interleave testbench",
 }
 
 # Pattern levels as a function of quarter, keyed by the level in quarters 0..3.
@@ -224,13 +225,13 @@ def deck(name, schedules, period, cycles=None):
 
     lines += rule("Analysis")
     saved = [f"v({node})" for node in PROBES.values()]
-    if name in ("words", "quick"):
+    if name in ("words", "quick", "interleave"):
         saved += [f"v(xsram.wl{row}_{end})" for end in WORDLINE_ENDS
                   for row in range(schedule.ROWS)]
         saved += [f"v({node})" for node in TIMING_PROBES.values()]
         saved += [f"v({node})" for node in COLUMN_PROBES.values()]
     lines += wrap(".save", saved) + [""]
-    if name in ("words", "quick"):
+    if name in ("words", "quick", "interleave"):
         # Sense-enable moved by up to 35 ps from read to read at the default
         # tolerance, which is 350 mV of bitline.
         lines += [f".option reltol={RELTOL}", ""]
@@ -245,7 +246,7 @@ def deck(name, schedules, period, cycles=None):
         if vector != node:
             lines.append(f'let {vector} = v("{node}")')
     lines += [f"wrdata {data_file} {' '.join(schedule.VECTORS)}"]
-    if name in ("words", "quick"):
+    if name in ("words", "quick", "interleave"):
         # highest wordline at the near and far slice, for the level at sense-enable
         for end in WORDLINE_ENDS:
             vector = f"wl{end}"
@@ -274,6 +275,10 @@ def quick_deck(period=schedule.PERIOD_NS["quick"], cycles=None):
     return deck("quick", [schedule.quick_schedule()], period, cycles)
 
 
+def interleave_deck(period=schedule.PERIOD_NS["interleave"], cycles=None):
+    return deck("interleave", [schedule.interleave_schedule()], period, cycles)
+
+
 def pattern_deck(period=schedule.PERIOD_NS["pattern"], cycles=None):
     quarters = [schedule.pattern_schedule(quarter) for quarter in range(4)]
     return deck("pattern", quarters, period, cycles)
@@ -285,7 +290,7 @@ def pattern_deck(period=schedule.PERIOD_NS["pattern"], cycles=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the memory testbench decks.")
     parser.add_argument("--out", type=Path, default=ROOT / "benches",
-                        help="folder for words.sp, quick.sp and pattern.sp")
+                        help="folder for the words, quick, pattern and interleave decks")
     parser.add_argument("--words-period", type=float, default=schedule.PERIOD_NS["words"],
                         help="clock period of the words bench, ns")
     parser.add_argument("--pattern-period", type=float, default=schedule.PERIOD_NS["pattern"],
@@ -297,7 +302,8 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     decks = {"words": words_deck(args.words_period, args.cycles),
              "quick": quick_deck(args.words_period, args.cycles),
-             "pattern": pattern_deck(args.pattern_period, args.cycles)}
+             "pattern": pattern_deck(args.pattern_period, args.cycles),
+             "interleave": interleave_deck(args.words_period, args.cycles)}
     for name, text in decks.items():
         path = args.out / f"{name}.sp"
         path.write_text(text)
