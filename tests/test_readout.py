@@ -730,3 +730,95 @@ def test_damaged_timing_files_fail(tmp_path, monkeypatch, capsys, file_name, dam
     captured = capsys.readouterr()
     assert captured.out == ""
     assert file_name in captured.err
+
+
+# ------------------------------------------------------------------------------
+# Interleave run
+# ------------------------------------------------------------------------------
+def interleave_bench():
+    plan = schedule.interleave_schedule()
+    bench = Bench(plan.cycles)
+    for number, index in enumerate(plan.reads()):
+        bench.se_delay[index] = 0.7 + 0.002 * number
+        for bit in range(4):
+            bench.margin[(index, bit)] = 0.25 + 0.001 * number + 0.0001 * bit
+            bench.latch[(index, bit)] = 0.11 + 0.001 * number
+    reads = plan.reads()
+    bench.margin[(reads[3], 2)] = 0.1717
+    bench.latch[(reads[6], 1)] = 0.0812
+    return bench
+
+
+def write_interleave(folder, waves):
+    write_data(folder / "interleave.data", waves)
+    write_data(folder / schedule.TIMING_FILE, waves, schedule.TIMING_VECTORS)
+
+
+def test_interleave_run(tmp_path, monkeypatch, capsys):
+    write_interleave(tmp_path, interleave_bench().waves())
+    assert run_main(monkeypatch, tmp_path, "interleave") == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "errors = 0",
+        "dv_sense_mv = 171.7000",
+        "dv_latch_mv = 81.2000",
+    ]
+
+
+def test_interleave_counts_a_swapped_pair_of_bits(tmp_path, monkeypatch, capsys):
+    # Bits 0 and 1 of a 0101 read come out swapped, two bits wrong, and the
+    # write after it holds the same word on q.
+    bench = interleave_bench()
+    index = next(index for index in schedule.interleave_schedule().reads()
+                 if bench.cycles[index].expect == 0b0101
+                 and bench.cycles[index + 1].kind == "write")
+    bench.q_words = {index: 0b0110}
+    write_interleave(tmp_path, bench.waves())
+    assert run_main(monkeypatch, tmp_path, "interleave") == 0
+    assert printed(capsys)["errors"] == "2"
+
+
+def test_interleave_counts_the_failing_reads_of_word_21(tmp_path, monkeypatch, capsys):
+    # Both reads of word 21 in the opening case return the other word.
+    bench = interleave_bench()
+    misread = [index for index in schedule.interleave_schedule().reads()[:5]
+               if bench.cycles[index].address == 21]
+    assert len(misread) == 2
+    bench.q_words = {index: bench.cycles[index].expect ^ 0b1111 for index in misread}
+    for index in misread:
+        for bit in range(4):
+            bench.latch[(index, bit)] = -0.02
+    write_interleave(tmp_path, bench.waves())
+    assert run_main(monkeypatch, tmp_path, "interleave") == 0
+    results = printed(capsys)
+    assert results["errors"] == "8"
+    assert float(results["dv_latch_mv"]) == pytest.approx(-20.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("latch", [0.059, 0.118])
+def test_interleave_latch_differential_is_read_at_sense_enable(tmp_path, monkeypatch, capsys,
+                                                                latch):
+    # The latch pair keeps parting after sense-enable and is twice as far
+    # apart at release, so a read-out at the wrong instant doubles the figure.
+    bench = interleave_bench()
+    bench.latch[(schedule.interleave_schedule().reads()[8], 3)] = latch
+    write_interleave(tmp_path, bench.waves())
+    assert run_main(monkeypatch, tmp_path, "interleave") == 0
+    expected = min(latch, 0.0812) * 1e3
+    assert float(printed(capsys)["dv_latch_mv"]) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("file_name", ["interleave.data", schedule.TIMING_FILE])
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_damaged_interleave_files_fail(tmp_path, monkeypatch, capsys, file_name, damage):
+    write_interleave(tmp_path, interleave_bench().waves())
+    path = tmp_path / file_name
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[300] = lines[300].replace("e", "x", 2)
+        path.write_text("\n".join(lines))
+    assert run_main(monkeypatch, tmp_path, "interleave") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert file_name in captured.err

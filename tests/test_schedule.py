@@ -222,6 +222,119 @@ def test_pattern_rejects_bad_quarter():
 
 
 # ------------------------------------------------------------------------------
+# Interleave schedule
+# ------------------------------------------------------------------------------
+FAILING_CASE = [
+    ("write", 0, 0b0000),
+    ("write", 21, 0b0000),
+    ("read", 0, 0b0000),
+    ("write", 0, 0b1111),
+    ("read", 21, 0b0000),
+    ("read", 0, 0b1111),
+    ("write", 21, 0b1111),
+    ("read", 0, 0b1111),
+    ("read", 21, 0b1111),
+]
+
+
+def access_pairs(cycles):
+    """Each access with the one before it and the one after it, the latter
+    None at the end."""
+    accesses = [cycle for cycle in cycles if cycle.kind != "idle"]
+    following = accesses[2:] + [None]
+    return list(zip(accesses, accesses[1:], following))
+
+
+def transition_kinds(first, second, written_before):
+    kinds = set()
+    if first.kind == "write" and second.kind == "read":
+        if first.address == second.address:
+            kinds.add("read after write, same word")
+        elif first.row != second.row and first.group != second.group:
+            kinds.add("read after write, other row and group")
+    if first.kind == "read" and second.kind == "write":
+        kinds.add("write after read")
+    if second.kind == "read" and written_before == second.address:
+        kinds.add("read two cycles after write")
+    return kinds
+
+
+REQUIRED_KINDS = {"read after write, same word", "read after write, other row and group",
+                  "write after read", "read two cycles after write"}
+
+
+def test_interleave_schedule_shape():
+    plan = schedule.interleave_schedule()
+    kinds = [cycle.kind for cycle in plan.cycles]
+    assert kinds[:2] == ["idle", "idle"]
+    assert "idle" not in kinds[2:]
+    assert 20 <= len(kinds) <= 24
+    assert plan.before == plan.cycles[0]
+    assert schedule.build("interleave") == plan
+
+
+def test_interleave_opens_with_the_failing_case():
+    cycles = schedule.interleave_schedule().cycles[2:11]
+    found = [(cycle.kind, cycle.address,
+              cycle.data if cycle.kind == "write" else cycle.expect) for cycle in cycles]
+    assert found == FAILING_CASE
+    assert (cycles[1].row, cycles[1].group) == (5, 1)
+
+
+def test_interleave_holds_every_transition_with_a_group_change_after():
+    cycles = schedule.interleave_schedule().cycles
+    accesses = [cycle for cycle in cycles if cycle.kind != "idle"]
+    seen, changed = set(), set()
+    for index, (first, second, after) in enumerate(access_pairs(cycles)):
+        written_before = None
+        if index > 0 and accesses[index - 1].kind == "write":
+            written_before = accesses[index - 1].address
+        kinds = transition_kinds(first, second, written_before)
+        seen |= kinds
+        if after is not None and after.group != second.group:
+            changed |= kinds
+    assert seen == REQUIRED_KINDS
+    assert changed == REQUIRED_KINDS
+
+
+def test_interleave_reads_follow_the_write_history():
+    contents = {}
+    reads = 0
+    for cycle in schedule.interleave_schedule().cycles:
+        if cycle.kind == "write":
+            contents[cycle.address] = cycle.data
+        elif cycle.kind == "read":
+            assert cycle.address in contents
+            assert cycle.expect == contents[cycle.address]
+            assert cycle.data == cycle.expect ^ 0b1111
+            reads += 1
+    assert reads >= 10
+
+
+def test_interleave_reads_both_senses_on_every_column():
+    senses = {}
+    rows = set()
+    for cycle in schedule.interleave_schedule().cycles:
+        if cycle.kind != "read":
+            continue
+        rows.add(cycle.row)
+        for bit in range(4):
+            senses.setdefault((bit, cycle.group), set()).add(cycle.expect >> bit & 1)
+    assert set(senses) == {(bit, group) for bit in range(4) for group in range(4)}
+    assert all(values == {0, 1} for values in senses.values())
+    assert len(rows) >= 4
+
+
+@pytest.mark.parametrize("seed", [1, 7, 99])
+def test_correct_memory_passes_the_interleave(seed):
+    assert Memory(seed=seed).errors(schedule.interleave_schedule()) == 0
+
+
+def test_interleave_catches_write_then_read_disturb():
+    assert Memory(disturb=True).errors(schedule.interleave_schedule()) > 0
+
+
+# ------------------------------------------------------------------------------
 # Generated decks
 # ------------------------------------------------------------------------------
 def circuit_lines(deck):
@@ -268,6 +381,7 @@ def test_committed_decks_are_current():
     assert (ROOT / "benches" / "words.sp").read_text() == gen_benches.words_deck()
     assert (ROOT / "benches" / "pattern.sp").read_text() == gen_benches.pattern_deck()
     assert (ROOT / "benches" / "quick.sp").read_text() == gen_benches.quick_deck()
+    assert (ROOT / "benches" / "interleave.sp").read_text() == gen_benches.interleave_deck()
 
 
 def test_quick_schedule_reads_back_what_it_wrote():
@@ -293,7 +407,8 @@ def test_decks_use_the_parameters():
 
 
 def test_deck_header_and_output():
-    for name, deck in (("words", gen_benches.words_deck()), ("pattern", gen_benches.pattern_deck())):
+    for name, deck in (("words", gen_benches.words_deck()), ("pattern", gen_benches.pattern_deck()),
+                       ("interleave", gen_benches.interleave_deck())):
         lines = deck.splitlines()
         assert not lines[0].startswith("*")
         assert f"{name}.sp" in lines[2] and "tools/gen_benches.py" in lines[2]
@@ -304,9 +419,12 @@ def test_deck_header_and_output():
         assert ".meas" not in deck.lower()
 
 
-@pytest.mark.parametrize("name, quarter", [("words", 0)] + [("pattern", q) for q in QUARTERS])
+@pytest.mark.parametrize("name, quarter",
+                         [("words", 0), ("interleave", 0)] + [("pattern", q) for q in QUARTERS])
 def test_deck_stimulus_follows_the_schedule(name, quarter):
-    deck = gen_benches.words_deck() if name == "words" else gen_benches.pattern_deck()
+    decks = {"words": gen_benches.words_deck, "pattern": gen_benches.pattern_deck,
+             "interleave": gen_benches.interleave_deck}
+    deck = decks[name]()
     plan = schedule.build(name, quarter)
     period = schedule.PERIOD_NS[name]
     edges = schedule.FIRST_EDGE_NS + period * np.arange(len(plan.cycles))
@@ -328,6 +446,28 @@ def test_deck_clock_and_stop():
     count = len(schedule.words_schedule().cycles)
     assert list(rises) == pytest.approx(10.0 + 5.0 * np.arange(count + 1))
     assert f"tran 100p {10 + 5 * (count + 1)}n 0 100p" in deck.splitlines()
+
+
+def analysis_lines(deck):
+    lines = deck.splitlines()
+    start = lines.index("* Analysis")
+    return [line for line in lines[start:] if not line.startswith("tran ")]
+
+
+def trim_lines(deck):
+    return [line for line in deck.splitlines() if "trim" in line.lower()]
+
+
+def test_interleave_deck_saves_what_words_saves():
+    words = gen_benches.words_deck()
+    interleave = gen_benches.interleave_deck()
+    assert interleave.splitlines()[0] == "poise_sram interleave testbench"
+    assert (analysis_lines(interleave)
+            == analysis_lines(words.replace("wrdata words.data", "wrdata interleave.data")))
+    assert trim_lines(interleave) == trim_lines(words)
+    assert f".option reltol={gen_benches.RELTOL}" in interleave.splitlines()
+    count = len(schedule.interleave_schedule().cycles)
+    assert f"tran 100p {10 + 5 * (count + 1):g}n 0 100p" in interleave.splitlines()
 
 
 def test_cycle_limit_shortens_the_deck():
