@@ -176,8 +176,8 @@ def pattern_schedule(quarter):
 # ------------------------------------------------------------------------------
 # Interleave bench, reads and writes mixed across rows and groups
 # ------------------------------------------------------------------------------
-# Word 21 is row 5, group 1. These nine cycles misread at ss_cold, sf_hot
-# and ff_hot on the macro they were found on, so they are kept as they are.
+# The sequence of design review finding R49, kept exactly as reported. Word
+# 21 is row 5, group 1.
 INTERLEAVE_CASE = (
     ("write", 0, 0, 0b0000),
     ("write", 5, 1, 0b0000),
