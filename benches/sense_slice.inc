@@ -76,5 +76,5 @@ iblb blb0 vss pulse(0 {cbl*max(dv, 0)/tdis}  0.40n 20p 20p {tdis-20p} 10n)
 
 xio bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
-+ se we_en d rd q sbl sblb vdd vss slice_io
++ se we_en d rd pre_b q sbl sblb vdd vss slice_io
 cq q vss 10f

@@ -43,7 +43,7 @@ Cblb3 blb3 vss 14f
 
 Xio bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
-+ se we_en d rd q sbl sblb vdd vss slice_io
++ se we_en d rd pre_b q sbl sblb vdd vss slice_io
 
 .ends short_slice
 

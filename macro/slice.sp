@@ -10,7 +10,7 @@
 
 .subckt slice_io bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
-+ se we_en d rd q sbl sblb vdd vss
++ se we_en d rd pre_b q sbl sblb vdd vss
 
 Xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
@@ -18,6 +18,13 @@ Xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 Xwrite d we_en wd wdb vdd vss write_driver
 Xbuffer se sae vdd vss se_buffer
 Xsense sbl sblb sae r0 r1 vdd vss sense_amp
+
+* The amplifier's inner nodes are restored through this pair, one pass gate
+* away, and not through the read mux from the bitline precharge. After a write
+* the reset comes late, and at ss_cold the long path left the node that had
+* resolved low about 50 mV short at the next clock edge.
+Xinput sbl sblb pre_b vdd precharge
+
 Xout r0 r1 rd q vdd vss dout_latch
 
 * data lines and sense inputs
@@ -50,6 +57,6 @@ Xcolumn3 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 
 Xio bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3
-+ se we_en d rd q sbl sblb vdd vss slice_io
++ se we_en d rd pre_b q sbl sblb vdd vss slice_io
 
 .ends slice

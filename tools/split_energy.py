@@ -40,7 +40,7 @@ SLICE_GROUPS = [
 ]
 
 IO_GROUPS = [
-    ("bitlines", r"Xmux"),
+    ("bitlines", r"X(mux|input)"),
     ("write",    r"Xwrite"),
     ("sense",    r"Xsense"),
     ("buffers",  r"Xbuffer"),

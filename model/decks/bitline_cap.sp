@@ -41,7 +41,7 @@ Cblb blb 0 0.5f
 
 Xio bl blb vdd vdd vdd vdd vdd vdd
 + low vdd vdd vdd low low low low
-+ low low low low q sbl sblb vdd 0 slice_io
++ low low low low vdd q sbl sblb vdd 0 slice_io
 
 ibl bl 0 pwl(0 0 1.2n 0 1.25n 100u)
 
@@ -69,7 +69,7 @@ C_farblb blb_far 0 0.5f
 
 Xio_far bl_far blb_far vdd vdd vdd vdd vdd vdd
 + low vdd vdd vdd low low low low
-+ low low low low q_far sbl_far sblb_far vdd 0 slice_io
++ low low low low vdd q_far sbl_far sblb_far vdd 0 slice_io
 
 isbl_far sbl_far 0 pwl(0 0 1.2n 0 1.25n 100u)
 
