@@ -329,7 +329,7 @@ its swing, with time steps of 100 ps around the edge. With reltol=3e-4, as
 the words bench uses, every state read right at ff_hot in 4.2 minutes.
 
 1.28 Known limits of the timing figures
---------------------------------------
+---------------------------------------
 
 The words and quick benches keep ngspice's time steps up to 100 ps at
 reltol=3e-4. A probe copy of the quick deck at 10 ps steps moved the
@@ -349,6 +349,70 @@ The dummy row carries no wire of its own beyond its cells, which assumes
 that the dummy wordline is routed only as far as the replica column. If a
 floorplan takes it across the array, its bare wire (about 6.8 fF) must be
 counted against the dummy-row cells again.
+
+1.29 Reads that follow writes
+-----------------------------
+
+A nine-cycle sequence at 5 ns and trim code 1 (write 0000 to words 0 and 21,
+read 0, write 1111 to 0, read 21, read 0, write 1111 to 21, read 0, read 21)
+read word 21 wrong at ss_cold, sf_hot and ff_hot in the review of the built
+macro. The amplifier's input carried about 290 mV of the right sign at
+sense-enable but its inner nodes only about 30 mV, and in the write cycles the
+latch hung near 0.7 V on both nodes.
+
+The same sequence was run as a probe copy of the quick deck at commit 931d1cb
+at three tolerances. The outcome depends on the tolerance alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 46
+
+   * - Corner
+     - reltol
+     - Reads wrong
+     - Smallest latch differential, remarks
+   * - ss_cold
+     - 1e-3
+     - 4 of 6
+     - 10 to 20 mV on the wrong reads; the latch hangs near 0.7 V in the
+       writes; the row wordline rises 115 to 160 ps later than at 1e-4
+   * - sf_hot
+     - 1e-3
+     - 1 of 6 (one bit)
+     - the wrong read shows -70 mV against 203 mV at the input
+   * - ss_cold
+     - 3e-4
+     - 0 of 6
+     - 144 mV; the row wordline and sense-enable within 30 ps of the
+       1e-4 run
+   * - sf_hot, ff_hot
+     - 3e-4
+     - 0 of 6
+     - 84 and 94 mV
+   * - ss_cold
+     - 1e-4
+     - 0 of 6
+     - 150 mV
+
+At the default tolerance the time step near the wordline and sense-enable
+edges reaches 100 ps, and the wordline's rise, the coupling of sense-enable
+into the latch and the latch's decision are not resolved, as in 1.27. Every
+bench of the macro that judges reads runs at reltol=3e-4, where the sequence
+reads right at every corner. The pattern bench keeps the default tolerance at
+tt, where the sequence also read right at 1e-3.
+
+The converged runs still showed a real fault of the same sequence. The
+amplifier's inner nodes were refilled after each sense only through the pass
+gates, the read mux and the bitline precharge. After a write the reset comes
+late (sense-enable fell 1.3 ns before the next clock edge at ss_cold), so the
+node that had resolved low was still 40 to 50 mV short at the next edge
+(1.574 against 1.628 V at reltol=1e-4), and after each read the refill
+drew the read bitline down by up to 160 mV while precharge was on. The offset this
+leaves carries the previous cycle's data, so a read of the opposite data
+starts against it. The amplifier's input pair now has a precharge leaf of its
+own on the bitline precharge line (``Xinput`` in ``macro/slice.sp``). The
+inner nodes then refill through one pass gate, and in the same deck at
+ss_cold both nodes and both inputs sat at 1.620 V at every clock edge.
 
 2. Read energy
 ==============

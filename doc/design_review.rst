@@ -356,3 +356,148 @@ finding is listed below with its handling.
      - The model reads the dummy wordline at the gate of the replica cell
        that conducts at every code.
      - ``model/bench.py``, row model_error; ``.ci/run``
+
+6. Findings of the review of revision 4 as built
+================================================
+
+The macro with the sense-enable buffers, the halved replica column and the
+precharge restart on reads was read again as netlists and waveforms, inside
+and outside the five corners. Each finding is listed below with its handling.
+Findings that belong to the drawn periphery, the assembled top, the skew match
+or the views name the later work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - The out-of-reach records of read_energy were sentences, which the
+       sign-off reads as file names, so the row stopped with an error.
+     - high
+     - Each record is a file, ``doc/energy/attempt_5.rst`` to
+       ``attempt_7.rst``, with the attempt's change, run, total and split
+       against the floors.
+     - ``signoff run signoff/sram.toml``, row read_energy (unmet, out of
+       reach, pending)
+   * - R39
+     - CI took 61 minutes on 8 cores and 150 minutes pinned to two cores.
+     - high
+     - The time of each bench was cut without dropping a row, corner, sample
+       or read, and every shortened bench was compared with its longer form
+       at tt.
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone; design notes,
+       section 3
+   * - R40
+     - The row clock lags the dummy wordline by 65 ps more than the sense
+       path, so dV does not track across the ranges.
+     - high
+     - A project row skew_match on the drawn wires, then the code table
+       retuned and wl_fall met.
+     - Later work: the skew match on the assembled top's extracted wires
+   * - R41
+     - The read mux loses 186 mV of the 432 mV on the bitlines at tt before
+       the amplifier's input.
+     - medium
+     - The read mux and the amplifier's input load sized together with the
+       drawn column periphery.
+     - Later work: the drawn column periphery, words and energy benches
+   * - R42
+     - wl_driver, sense_amp and the replica column do not fit the row and
+       slice pitches.
+     - medium
+     - Both cells redrawn at the pitches, the replica column's extra height
+       beside the column periphery.
+     - Later work: the drawn periphery, DRC and LVS of each tile
+   * - R43
+     - No bench measures the data setup time behind the delayed data inputs,
+       and the datasheet gives no setup, hold or minimum period.
+     - low
+     - Setup, hold, minimum period and clock-to-q from characterisation
+       benches of the views.
+     - Later work: the views configuration
+
+7. Findings of the review of revision 5
+=======================================
+
+The plan of revision 5 was reviewed before its work began. Each finding is
+listed below with its handling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - dV at code 1 has a floor near 225 mV set by wl_at_se at ff_hot, which
+       the skew match cannot lower.
+     - high
+     - Code 1 is chosen from wl_at_se at ff_hot and sf_hot once the skew is
+       matched, after the model's t_dbl bias is closed.
+     - Later work: the skew match; words bench rows dv_sense, wl_at_se and
+       wl_fall; model bench
+   * - R45
+     - The matched loads change when the top's extracted wires replace the
+       estimates in macro/.
+     - high
+     - The matched loads are drawn, and load_match and skew_match are judged
+       on the top's extraction.
+     - Later work: the assembled top
+   * - R46
+     - LVS of the top refuses the ideal wire elements of macro/, and the
+       quick deck probes nets that a flat extraction renames.
+     - high
+     - Wire and matched-load elements in one include file outside the LVS
+       schematic; the top's deck probes labelled nets only.
+     - Later work: signoff/macro.toml
+   * - R47
+     - 140 core-minutes was below what the rows need.
+     - high
+     - Budget restated at 160 core-minutes of rows and 105 minutes pinned to
+       two cores, with the cost of each accepted time point as the lever.
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone; design notes,
+       section 3
+   * - R48
+     - A pending row would not keep the views' arcs check out of CI.
+     - high
+     - The views' cell gets a short characterisation bench as the sign-off's
+       stand-in, with binding rows at tt, ss_cold and ff_hot.
+     - Later work: the views configuration
+
+8. Reads that follow writes
+===========================
+
+A March test over six words read wrong bits at four of the five corners, and a
+nine-cycle sequence of writes and reads isolated the case. The finding is
+listed below with its handling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R49
+     - Nine cycles at 5 ns (write 0000 to words 0 and 21, read 0, write 1111
+       to 0, read 21, read 0, write 1111 to 21, read 0, read 21) read word 21
+       wrong at ss_cold and sf_hot, with the latch's inner nodes far behind
+       the amplifier's input at sense-enable.
+     - high
+     - The amplifier's inner nodes were refilled through the read mux from
+       the bitline precharge, and after a write they still carried the
+       written data at the next clock edge at ss_cold. The amplifier's input
+       pair now has a precharge of its own on the bitline precharge line
+       (design notes, 1.29).
+     - ``benches/interleave.sp``, project rows interleave_errors and
+       interleave_dv_latch, every corner
