@@ -465,7 +465,9 @@ def test_interleave_deck_saves_what_words_saves():
     assert (analysis_lines(interleave)
             == analysis_lines(words.replace("wrdata words.data", "wrdata interleave.data")))
     assert trim_lines(interleave) == trim_lines(words)
-    assert f".option reltol={gen_benches.RELTOL}" in interleave.splitlines()
+    options = [line for line in words.splitlines() if line.startswith(".option")]
+    assert options and f"reltol={gen_benches.RELTOL}" in options[0]
+    assert options == [line for line in interleave.splitlines() if line.startswith(".option")]
     count = len(schedule.interleave_schedule().cycles)
     assert f"tran 100p {10 + 5 * (count + 1):g}n 0 100p" in interleave.splitlines()
 
