@@ -236,6 +236,10 @@ def deck(name, schedules, period, cycles=None):
         # tolerance, which is 350 mV of bitline. Device bypass took a fifth
         # off the words run at tt and moved no figure by more than 1.3 %.
         lines += [f".option reltol={RELTOL} bypass=1", ""]
+    else:
+        # Quarter 1 at tt read right with and without bypass, in 7.5 against
+        # 9.0 minutes.
+        lines += [".option bypass=1", ""]
     lines += [".control",
               "set num_threads=1",
               f"tran {MAX_STEP} {ns(stop)} 0 {MAX_STEP}",
