@@ -48,7 +48,10 @@ let offsets[6] = -100e-6
 let offsets[7] = -1e-3
 
 * Within a few microvolts of its flip the drawn amplifier was still
-* unresolved 5 ns after sense-enable at ss_cold, so every run lasts 10 ns.
+* unresolved 5 ns after sense-enable at ss_cold, so every judged read lasts
+* 10 ns. A search step runs to 3 ns first and again to 10 ns only if the
+* latch has not resolved by then. Both runs take the same time steps up to
+* 3 ns, so the decision is that of the long run.
 let flips  = vector(2)
 let errors = 0
 let state  = 0
@@ -72,7 +75,17 @@ repeat 2
     let middle = (low + high) / 2
     alterparam dv = $&middle
     reset
-    tran 5p 10n
+    tran 5p 3n
+    let last   = length(v(xio.r0)) - 1
+    let supply = v(vdd)[last]
+    let out0   = v(xio.r0)[last]
+    let out1   = v(xio.r1)[last]
+    let settled = (out0 gt 0.8 * supply and out1 lt 0.2 * supply) or (out1 gt 0.8 * supply and out0 lt 0.2 * supply)
+    if settled eq 0
+      destroy all
+      reset
+      tran 5p 10n
+    end
     let last   = length(v(xio.r0)) - 1
     let supply = v(vdd)[last]
     let out0   = v(xio.r0)[last]

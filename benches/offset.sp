@@ -57,13 +57,26 @@ let step       = 0
 let tstep      = 5p
 let tsample    = 0.78n
 
-* The run goes on 5 ns past se because a latch left within microvolts of its
-* flip regenerates slowly at ss_cold (about 0.4 ns a decade).
+* Each step runs to 3 ns first and again to 6 ns only if the latch has not
+* resolved by then. Both runs take the same time steps up to 3 ns, so the
+* decision is that of the long run. The long run goes on 5 ns past se because
+* a latch left within microvolts of its flip regenerates slowly at ss_cold
+* (about 0.4 ns a decade).
 repeat 10
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
-  tran 5p 6n
+  tran 5p 3n
+  let last   = length(v(xio.r0)) - 1
+  let supply = v(vdd)[last]
+  let out0   = v(xio.r0)[last]
+  let out1   = v(xio.r1)[last]
+  let settled = (out0 gt 0.8 * supply and out1 lt 0.2 * supply) or (out1 gt 0.8 * supply and out0 lt 0.2 * supply)
+  if settled eq 0
+    destroy all
+    reset
+    tran 5p 6n
+  end
 
   * decision at the end, input before se
   * The input is read at the amplifier pins, behind the column mux, since the

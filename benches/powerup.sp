@@ -66,8 +66,9 @@ xbtrim0 high_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 .save v(vdd) v(q0) v(q1) v(q2) v(q3)
 
 * At the default tolerance the first read at ff_hot flipped with the step
-* limit, since the wordline and its kill are close there.
-.option reltol=3e-4
+* limit, since the wordline and its kill are close there. With device bypass
+* every state still read right at tt and ff_hot.
+.option reltol=3e-4 bypass=1
 
 .control
 set num_threads=1
@@ -78,12 +79,13 @@ foreach cycle 0 1
       alterparam window_state = $window
       alterparam dummy_state = $dummy
       reset
-      tran 50p 12.9n 0 100p
+      tran 50p 12.1n 0 100p
+      * q is read 4 ns after the read's edge, twice the slowest access
       let half = v(vdd)[0] / 2
-      meas tran b0 find v(q0) at=12.8n
-      meas tran b1 find v(q1) at=12.8n
-      meas tran b2 find v(q2) at=12.8n
-      meas tran b3 find v(q3) at=12.8n
+      meas tran b0 find v(q0) at=12n
+      meas tran b1 find v(q1) at=12n
+      meas tran b2 find v(q2) at=12n
+      meas tran b3 find v(q3) at=12n
       let wrong = (b0 lt half) + (b1 gt half) + (b2 gt half) + (b3 lt half)
       echo "state cycle $cycle window $window dummy $dummy"
       echo "errors = $&wrong"

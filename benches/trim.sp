@@ -4,15 +4,17 @@ poise_sram trim testbench
 * ==============================================================================
 * Idle cycles run the whole dummy loop, so sense-enable fires every cycle.
 * The code steps 0, 1, 2, 3 on cycles 2 to 5 and moves 3 ns after the
-* previous edge, once that cycle has reset.
+* previous edge, once that cycle has reset. The supply is on from the
+* operating point, and the first cycle runs before code 0 is timed, so every
+* timed cycle follows a real one.
 
 .include macro/poise_sram.sp
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vdd  vdd  0 pwl(0 0 2n {vdd})
-vdrv vdrv 0 pwl(0 0 2n {vdd})
+vdd  vdd  0 {vdd}
+vdrv vdrv 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Macro and loads
@@ -31,13 +33,13 @@ cq3 q3 0 10f
 * ------------------------------------------------------------------------------
 * Inputs, through kit buffers
 * ------------------------------------------------------------------------------
-* edges at 10, 15, 20, 25, 30, 35 ns
-vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 2.4n 5n)
+* edges at 1, 6, 11, 16, 21 ns
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 xbclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 
-* code 0 from 13 ns, 1 from 18 ns, 2 from 23 ns, 3 from 28 ns
-vtrim1 trim1_src 0 pwl(0 0 23n 0 23.1n {vdd})
-vtrim0 trim0_src 0 pwl(0 0 18n 0 18.1n {vdd} 23n {vdd} 23.1n 0 28n 0 28.1n {vdd})
+* code 0 from the start, 1 from 9 ns, 2 from 14 ns, 3 from 19 ns
+vtrim1 trim1_src 0 pwl(0 0 14n 0 14.1n {vdd})
+vtrim0 trim0_src 0 pwl(0 0 9n 0 9.1n {vdd} 14n {vdd} 14.1n 0 19n 0 19.1n {vdd})
 xbtrim1 trim1_src 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_2
 xbtrim0 trim0_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 
@@ -68,13 +70,13 @@ xbd0  low_src 0 0 vdrv vdrv d0  sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 50p 35n 0 100p
+tran 50p 26n 0 100p
 
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran d0 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=14.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=14.5n
-meas tran d1 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=19.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=19.5n
-meas tran d2 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=24.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=24.5n
-meas tran d3 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=29.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=29.5n
+meas tran d0 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=5.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=5.5n
+meas tran d1 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=10.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=10.5n
+meas tran d2 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=15.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=15.5n
+meas tran d3 trig v(xsram.xperiphery.cki) val=$&half rise=1 td=20.5n targ v(xsram.xslice3.xio.sae) val=$&half rise=1 td=20.5n
 
 let code0_ps = d0 * 1e12
 let code1_ps = d1 * 1e12

@@ -10,8 +10,10 @@ poise_sram write margin at trim code 0
 * Supplies
 * ------------------------------------------------------------------------------
 
-vdd  vdd  0 pwl(0 0 2n {vdd})
-vdrv vdrv 0 pwl(0 0 2n {vdd})
+* The supply is on from the operating point. The first write sets the cell
+* from that settled state, and each judged write follows a real write cycle.
+vdd  vdd  0 {vdd}
+vdrv vdrv 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Short slice
@@ -84,15 +86,15 @@ cq3 q3 0 10f
 * ------------------------------------------------------------------------------
 * Inputs, through kit buffers
 * ------------------------------------------------------------------------------
-* Three writes to word 0 at trim code 0, with edges at 4, 9 and 14 ns: 1 to
+* Three writes to word 0 at trim code 0, with edges at 1, 6 and 11 ns: 1 to
 * set the cell, then 0 over 1 and 1 over 0, which are judged. The data moves
 * mid-cycle, well clear of setup and hold, since only the pulse is judged here.
 
-vclk clk_src 0 pwl(0 0 4n 0 4.1n {vdd} 6.5n {vdd} 6.6n 0 9n 0 9.1n {vdd} 11.5n {vdd}
-+ 11.6n 0 14n 0 14.1n {vdd} 16.5n {vdd} 16.6n 0)
+vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0 6n 0 6.1n {vdd} 8.5n {vdd}
++ 8.6n 0 11n 0 11.1n {vdd} 13.5n {vdd} 13.6n 0)
 xbclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 
-vdata d_src 0 pwl(0 {vdd} 7.0n {vdd} 7.1n 0 12.0n 0 12.1n {vdd})
+vdata d_src 0 pwl(0 {vdd} 4.0n {vdd} 4.1n 0 9.0n 0 9.1n {vdd})
 xbd3 d_src 0 0 vdrv vdrv d3 sky130_fd_sc_hd__buf_2
 xbd2 d_src 0 0 vdrv vdrv d2 sky130_fd_sc_hd__buf_2
 xbd1 d_src 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_2
@@ -114,6 +116,10 @@ xbtrim0 low_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 * Analysis
 * ------------------------------------------------------------------------------
 
+* Device bypass moved no margin by more than 0.5 ps at tt, fs_cold and ff_hot
+* and saves about a third of the device evaluations.
+.option bypass=1
+
 .save v(vdd) v(clk) v(wl0_3) v(xslice3.xcolumn0.xcell0.q) v(xslice3.xcolumn0.xcell0.qb) v(pre_b)
 
 .control
@@ -121,7 +127,7 @@ set num_threads=1
 
 * Steps of at most 20 ps keep the margin within about 3 ps of a run at
 * reltol=1e-4. Steps of 35 and 50 ps moved it by up to 15 ps.
-tran 20p 17.5n
+tran 20p 14.5n
 
 set wr_singlescale
 set wr_vecnames
