@@ -26,7 +26,8 @@ Xcontrol low low low low low low low low low low low low low
 
 idbl dbl 0 pwl(0 0 1.2n 0 1.25n 200u)
 
-.tran 1p 1.7n
+* Steps of 5 ps gave C_dbl within 0.01 % of 1 ps steps at tt.
+.tran 1p 1.7n 0 5p
 
 .control
 set num_threads=1
