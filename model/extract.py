@@ -30,7 +30,7 @@ REPLICA_LINE_S   = (5e-9, 105e-9)
 REPLICA_GATE_S   = (110e-9, 160e-9)
 
 # read deck schedule
-READ_EDGES_S  = [11e-9, 16e-9]
+READ_EDGES_S  = [18e-9, 23e-9]
 READ_ROWS     = ["wla", "wlb"]
 READ_WORDS    = [0b0101, 0b1010]
 SLICES        = 4

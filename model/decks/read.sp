@@ -3,11 +3,9 @@ poise_sram short read for the model
 * read.sp -- two writes and two reads of the macro at trim code 1
 * ==============================================================================
 * Word 21 (row 5, group 1) is written 0101 and word 42 (row 10, group 2)
-* 1010 on the edges at 1 and 6 ns, then both are read at 11 and 16 ns.
-* Every input moves 0.2 ns after an edge. The supply is on from the operating
-* point, and the two writes are the real cycles before the reads. The column
-* lines of the two words are saved besides the sense inputs, since the model
-* starts from their levels.
+* 1010 on the edges at 8 and 13 ns, then both are read at 18 and 23 ns.
+* Every input moves 0.2 ns after an edge. The column lines of the two words
+* are saved besides the sense inputs, since the model starts from their levels.
 * The dummy wordline is taken at the gate of the replica cell that conducts
 * at every code, at the far end of the column's riser, so that t_dbl holds
 * no wordline delay.
@@ -17,8 +15,8 @@ poise_sram short read for the model
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vdd  vdd  0 {vdd}
-vdrv vdrv 0 {vdd}
+vdd  vdd  0 pwl(0 0 2n {vdd})
+vdrv vdrv 0 pwl(0 0 2n {vdd})
 
 * ------------------------------------------------------------------------------
 * Macro and loads
@@ -35,17 +33,17 @@ cq2 q2 0 10f
 cq3 q3 0 10f
 
 * ------------------------------------------------------------------------------
-* Clock, edges at 1, 6, 11 and 16 ns
+* Clock, edges at 3, 8, 13, 18 and 23 ns
 * ------------------------------------------------------------------------------
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+vclk clk_src 0 pulse(0 {vdd} 3n 100p 100p 2.4n 5n)
 xbufclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Controls and trim code 1
 * ------------------------------------------------------------------------------
-vcen cen_src 0 pwl(0 0 16.2n 0 16.3n {vdd})
+vcen cen_src 0 pwl(0 {vdd} 3.2n {vdd} 3.3n 0 23.2n 0 23.3n {vdd})
 xbufcen cen_src 0 0 vdrv vdrv cen sky130_fd_sc_hd__buf_2
-vwen wen_src 0 pwl(0 0 6.2n 0 6.3n {vdd})
+vwen wen_src 0 pwl(0 {vdd} 3.2n {vdd} 3.3n 0 13.2n 0 13.3n {vdd})
 xbufwen wen_src 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2
 vtrim1 trim1_src 0 0
 xbuftrim1 trim1_src 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__buf_2
@@ -55,25 +53,25 @@ xbuftrim0 trim0_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Address and data, word 21 and word 42 in turn
 * ------------------------------------------------------------------------------
-va5 a5_src 0 pwl(0 0  1.2n 0  1.3n {vdd}  6.2n {vdd}  6.3n 0  11.2n 0  11.3n {vdd})
+va5 a5_src 0 pwl(0 0  8.2n 0  8.3n {vdd}  13.2n {vdd}  13.3n 0  18.2n 0  18.3n {vdd})
 xbufa5 a5_src 0 0 vdrv vdrv a5 sky130_fd_sc_hd__buf_2
-va4 a4_src 0 pwl(0 {vdd}  1.2n {vdd}  1.3n 0  6.2n 0  6.3n {vdd}  11.2n {vdd}  11.3n 0)
+va4 a4_src 0 pwl(0 {vdd}  8.2n {vdd}  8.3n 0  13.2n 0  13.3n {vdd}  18.2n {vdd}  18.3n 0)
 xbufa4 a4_src 0 0 vdrv vdrv a4 sky130_fd_sc_hd__buf_2
-va3 a3_src 0 pwl(0 0  1.2n 0  1.3n {vdd}  6.2n {vdd}  6.3n 0  11.2n 0  11.3n {vdd})
+va3 a3_src 0 pwl(0 0  8.2n 0  8.3n {vdd}  13.2n {vdd}  13.3n 0  18.2n 0  18.3n {vdd})
 xbufa3 a3_src 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
-va2 a2_src 0 pwl(0 {vdd}  1.2n {vdd}  1.3n 0  6.2n 0  6.3n {vdd}  11.2n {vdd}  11.3n 0)
+va2 a2_src 0 pwl(0 {vdd}  8.2n {vdd}  8.3n 0  13.2n 0  13.3n {vdd}  18.2n {vdd}  18.3n 0)
 xbufa2 a2_src 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
-va1 a1_src 0 pwl(0 0  1.2n 0  1.3n {vdd}  6.2n {vdd}  6.3n 0  11.2n 0  11.3n {vdd})
+va1 a1_src 0 pwl(0 0  8.2n 0  8.3n {vdd}  13.2n {vdd}  13.3n 0  18.2n 0  18.3n {vdd})
 xbufa1 a1_src 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
-va0 a0_src 0 pwl(0 {vdd}  1.2n {vdd}  1.3n 0  6.2n 0  6.3n {vdd}  11.2n {vdd}  11.3n 0)
+va0 a0_src 0 pwl(0 {vdd}  8.2n {vdd}  8.3n 0  13.2n 0  13.3n {vdd}  18.2n {vdd}  18.3n 0)
 xbufa0 a0_src 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
-vd3 d3_src 0 pwl(0 0  1.2n 0  1.3n {vdd}  6.2n {vdd}  6.3n 0  11.2n 0  11.3n {vdd})
+vd3 d3_src 0 pwl(0 0  8.2n 0  8.3n {vdd}  13.2n {vdd}  13.3n 0  18.2n 0  18.3n {vdd})
 xbufd3 d3_src 0 0 vdrv vdrv d3 sky130_fd_sc_hd__buf_2
-vd2 d2_src 0 pwl(0 {vdd}  1.2n {vdd}  1.3n 0  6.2n 0  6.3n {vdd}  11.2n {vdd}  11.3n 0)
+vd2 d2_src 0 pwl(0 {vdd}  8.2n {vdd}  8.3n 0  13.2n 0  13.3n {vdd}  18.2n {vdd}  18.3n 0)
 xbufd2 d2_src 0 0 vdrv vdrv d2 sky130_fd_sc_hd__buf_2
-vd1 d1_src 0 pwl(0 0  1.2n 0  1.3n {vdd}  6.2n {vdd}  6.3n 0  11.2n 0  11.3n {vdd})
+vd1 d1_src 0 pwl(0 0  8.2n 0  8.3n {vdd}  13.2n {vdd}  13.3n 0  18.2n 0  18.3n {vdd})
 xbufd1 d1_src 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_2
-vd0 d0_src 0 pwl(0 {vdd}  1.2n {vdd}  1.3n 0  6.2n 0  6.3n {vdd}  11.2n {vdd}  11.3n 0)
+vd0 d0_src 0 pwl(0 {vdd}  8.2n {vdd}  8.3n 0  13.2n 0  13.3n {vdd}  18.2n {vdd}  18.3n 0)
 xbufd0 d0_src 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
@@ -96,7 +94,7 @@ xbufd0 d0_src 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 50p 20n 0 50p
+tran 50p 27n 0 50p
 set wr_singlescale
 set wr_vecnames
 let dwl = v("xsram.xperiphery.xedge.xreplica.dwl__label0xt8")
