@@ -65,8 +65,8 @@ xbd0  low_src 0 0 vdrv vdrv d0  sky130_fd_sc_hd__buf_2
 .save v(vdd) v(xsram.xperiphery.cki) v(xsram.xslice3.xio.sae)
 
 * Sense-enable moved by up to 35 ps from cycle to cycle at the default
-* tolerance.
-.option reltol=3e-4
+* tolerance. Device bypass moved no delay by more than 0.1 ps at tt.
+.option reltol=3e-4 bypass=1
 
 .control
 set num_threads=1
