@@ -834,6 +834,237 @@ two-core machine the rows alone would take about 2.3 hours, past the CI
 limit; the write-margin samples and the pattern quarters are the places to
 cut next.
 
+3.1 Shortened benches
+---------------------
+
+The benches were shortened without dropping a row, corner, trim code,
+sample, read, word or check, and without touching a circuit. Three kinds of
+change were made. The write-margin and trim runs now start with the supply on
+from the operating point, and the model's read starts its cycles 7 ns earlier
+after the same supply ramp, so each judged cycle still follows a real one.
+The offset and hazard searches run each search step to 3 ns first and run it
+again to the full length only when the latch has not resolved by then. Both
+runs take the same time steps up to 3 ns, so the decision and the figure are
+those of the long run. Device bypass (``.option bypass=1``), with which
+ngspice skips the evaluation of a transistor whose voltages and currents have
+not moved within the tolerance, is set in the write-margin, trim, power-up,
+words and pattern decks. The changes of each bench are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - Change
+   * - write_margin
+     - Supply on from the operating point in place of a 2 ns ramp. Edges at
+       1, 6 and 11 ns in place of 4, 9 and 14 ns, and 14.5 ns in place of
+       17.5 ns. The first write still sets the cell, so both judged writes
+       follow a real write cycle. Device bypass.
+   * - offset
+     - Each of the 10 search steps runs to 3 ns and runs again to 6 ns only
+       if the latch has not resolved.
+   * - hazard
+     - The same for the flip-point search. The 16 judged reads still run
+       10 ns each.
+   * - model
+     - The read deck's first edge at 3 ns in place of 10 ns after the same
+       supply ramp, 27 ns in place of 34 ns. The dummy bitline capacitance
+       deck at steps of at most 5 ps in place of 1 ps.
+   * - trim
+     - Supply on from the operating point, edges at 1 to 21 ns in place of
+       10 to 35 ns, 26 ns in place of 35 ns. Device bypass.
+   * - powerup
+     - q read 4 ns after the read's edge in place of 4.8 ns, 12.1 ns in
+       place of 12.9 ns a state. Device bypass.
+   * - words, pattern
+     - Device bypass, set by the generator.
+
+Each bench was run at tt in its long form (commit 931d1cb) and in its short
+form (the commit named) with ``signoff sim``, one ngspice process a run, on
+the shared eight-core machine while other simulations ran beside them. The
+two forms of write_margin, offset at tt, model, trim and pattern ran side by
+side. The others ran at different times, so their ratios carry the machine's
+load as well. Minutes are those of one run, from the run's first file to its
+last, and for sampled rows the mean over the samples. The figures of both
+forms are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 32 32
+
+   * - Bench, runs, short form
+     - Long (min)
+     - Short (min)
+     - Figures, long form
+     - Figures, short form
+   * - write_margin, 10 samples, 1b40e1c
+     - 0.61
+     - 0.44
+     - 3-sigma point 218.93 ps, margin_0 263.12 to 345.72 ps and margin_1
+       263.68 to 353.58 ps
+     - 218.62 ps, 263.13 to 345.78 ps and 263.70 to 353.42 ps. No sample
+       moved by more than 0.93 ps.
+   * - offset, 10 samples, 1b40e1c
+     - 0.26
+     - 0.17
+     - sigma 12.02 mV
+     - 12.02 mV, every sample equal
+   * - offset at ss_cold, 4 samples, 1b40e1c
+     - 0.28
+     - 0.24
+     - sigma 13.3 mV
+     - 13.3 mV, every sample equal
+   * - hazard, 1b40e1c
+     - 1.61
+     - 1.00
+     - flip points -37.864 and -37.873 mV, 0 errors
+     - the same
+   * - model, 7b14f1d
+     - 2.25
+     - 1.98
+     - error 9.51 %, dV read 298.1 mV, model 270.6 mV, C_dbl 44.22 fF,
+       residual 19.2 ps, dV by code 186.6, 270.6, 506.0, 812.2 mV,
+       pfail at code 1 3.77e-72
+     - 9.44 %, 298.1 mV, 270.8 mV, 44.23 fF, 19.2 ps, 186.7, 270.8, 506.4,
+       812.4 mV, 2.89e-72
+   * - trim, 1a69640
+     - 1.27
+     - 0.94
+     - delays 616.27, 671.51, 809.15, 1069.8 ps, span 1.7360, monotonic
+     - 616.23, 671.76, 809.16, 1069.8 ps, 1.7361, monotonic
+   * - powerup, 1b40e1c
+     - 3.68
+     - 3.16
+     - 0 errors in eight states, q at 1.80 V and within 10 uV of 0 V
+     - 0 errors, 1.80 V and within 40 uV of 0 V
+   * - words, 2603dc1
+     - 9.52
+     - 8.24
+     - 0 errors, access 1.3199 ns, dV 290.44 mV, largest 302.27 mV, wordline
+       at sense-enable 98.18 %, load match 1.0408 and 1.0297, latch 121.43 mV,
+       precharge 100.28 %, wordline fall 48.43 ps
+     - 0, 1.3199 ns, 287.38 mV, 302.41 mV, 98.57 %, 1.0418 and 1.0309,
+       120.83 mV, 100.27 %, 48.48 ps
+   * - words at ss_cold, 2603dc1
+     - 10.35
+     - 7.99
+     - 0 errors, access 2.0425 ns, dV 321.09 mV, largest 336.78 mV, wordline
+       at sense-enable 99.56 %, load match 0.9592 and 0.9198, latch
+       145.07 mV, precharge 99.88 %, wordline fall 63.51 ps
+     - 0, 2.0414 ns, 319.27 mV, 338.12 mV, 99.60 %, 0.9590 and 0.9223,
+       145.63 mV, 99.88 %, 63.77 ps
+   * - pattern, quarter 0, 2603dc1
+     - 9.40
+     - 7.70
+     - 0 errors
+     - 0 errors
+
+No figure moved by more than 1.1 % (dV of the words bench at tt), apart from
+the low q levels of the power-up bench, which stay within 40 uV of 0 V, and
+the failure probabilities, which follow dV exponentially. pfail at code 1
+moved from 10^-71.42 to 10^-71.54 while dV at that code moved by 0.07 %.
+
+The estimate below scales each bench's core-minutes of the CI run of commit
+54447e1 by its ratio of short to long at tt, with the offset at ss_cold and
+the words at ss_cold scaled by their own ratios. It is an estimate, and no CI
+run of the short forms has been made, on eight cores or on two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Bench
+     - 54447e1 (core-min)
+     - Ratio
+     - Estimate (core-min)
+   * - write_margin
+     - 70.1
+     - 0.72
+     - 50.5
+   * - words
+     - 63.1
+     - 0.87, ss_cold 0.77
+     - 53.3
+   * - pattern
+     - 46.2
+     - 0.82
+     - 37.8
+   * - offset
+     - 38.8
+     - 0.64, ss_cold 0.87
+     - 27.9
+   * - model
+     - 16.0
+     - 0.88
+     - 14.1
+   * - powerup
+     - 15.6
+     - 0.86
+     - 13.4
+   * - trim
+     - 8.6
+     - 0.74
+     - 6.3
+   * - hazard
+     - 7.0
+     - 0.62
+     - 4.4
+   * - energy
+     - 4.7
+     - 1
+     - 4.7
+   * - flow, snm, logic
+     - 4.9
+     - 1
+     - 4.9
+
+That is about 217 core-minutes for the rows of the macro, against 275. The
+timing core's offset rows use the same deck and shorten by the offset's
+ratio. With the interleaved bench
+of revision 5 the rows would take about 240 core-minutes, well past the 160
+of the budget. The longest fault chain stays the equalizer fault's five
+model runs, about 14 minutes against 8, and the trim faults take about
+6 minutes each. The longest single run is words at ss_cold, about
+11 minutes. Divided over two cores the rows alone would take about
+110 minutes, so the pinned run would not land within 105 minutes either.
+
+The cost of a macro run is its device evaluations. The words bench at tt with
+bypass took 37,900 Newton iterations over 6,400 accepted and 1,800 rejected time
+points, at about 9.4 ms of device evaluation and 2.2 ms of factoring an
+iteration, so only fewer time points or cheaper ones would help much. The
+following were tried and not kept, each on one run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Change
+     - Result
+   * - Device bypass in the model's read
+     - dV of the first read 5 mV (1.7 %) lower, for 9 % less time
+   * - Model read from the operating point, 20 ns
+     - 32 % less time, but dV of the first read 6 mV lower and the residual
+       1.1 ps (5.7 %) shorter, since the state that the supply ramp leaves
+       differs from the settled one
+   * - trtol 14 in the model's read
+     - dV of the first read 17 mV (6 %) lower
+   * - Gear integration in the model's read
+     - 38 % more time, dV 7 to 13 mV lower
+   * - reltol 5e-4 in the model's read
+     - 13 % fewer iterations, dV of the second read 1.8 % higher
+   * - Steps of at most 20 or 50 ps in the offset search
+     - 2 to 3 times faster, but the decisions near the flip changed and
+       the offset of one sample moved by 4 to 6 %
+   * - Stop conditions to end a search step at resolution
+     - ngspice in batch mode never halts on them
+   * - Write margin from the operating point without the first write
+     - 38 % fewer iterations, but the margin of the first judged write
+       4.4 ps (1.5 %) longer without a real cycle before it
+   * - itl4 of 6 and 20 in the model's read
+     - no change at all, so no time point was rejected for want of
+       convergence
+
 4. Crossings
 ============
 
