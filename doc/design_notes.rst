@@ -883,8 +883,8 @@ words and pattern decks. The changes of each bench are listed below.
 Each bench was run at tt in its long form (commit 931d1cb) and in its short
 form (the commit named) with ``signoff sim``, one ngspice process a run, on
 the shared eight-core machine while other simulations ran beside them. The
-two forms of write_margin, offset at tt, model, trim and pattern ran side by
-side. The others ran at different times, so their ratios carry the machine's
+two forms of write_margin, offset at tt, model, trim at tt and pattern ran
+side by side. The others ran at different times, so their ratios carry the machine's
 load as well. Minutes are those of one run, from the run's first file to its
 last, and for sampled rows the mean over the samples. The figures of both
 forms are listed below.
@@ -933,6 +933,21 @@ forms are listed below.
      - 0.94
      - delays 616.27, 671.51, 809.15, 1069.8 ps, span 1.7360, monotonic
      - 616.23, 671.76, 809.16, 1069.8 ps, 1.7361, monotonic
+   * - trim at ss_cold, 1a69640
+     - 1.31
+     - 0.96
+     - 911.03, 1012.6, 1310.5, 1828.1 ps, span 2.0066, monotonic
+     - 922.3, 1012.5, 1310.4, 1828.0 ps, 1.9821, monotonic
+   * - trim at ff_hot, 1a69640
+     - 1.27
+     - 0.98
+     - 487.0, 525.66, 626.26, 826.03 ps, span 1.6962, monotonic
+     - 491.4, 525.63, 626.26, 825.96 ps, 1.6808, monotonic
+   * - trim at sf_hot, 1a69640
+     - 1.20
+     - 0.96
+     - 746.07, 806.46, 965.89, 1318.3 ps, span 1.7670, monotonic
+     - 746.47, 806.40, 965.89, 1318.3 ps, 1.7660, monotonic
    * - powerup, 1b40e1c
      - 3.68
      - 3.16
@@ -960,7 +975,8 @@ forms are listed below.
      - 0 errors
      - 0 errors
 
-No figure moved by more than 1.1 % (dV of the words bench at tt), apart from
+No figure moved by more than 1.3 % (trim's code-0 delay at ss_cold), apart
+from
 the low q levels of the power-up bench, which stay within 40 uV of 0 V, and
 the failure probabilities, which follow dV exponentially. pfail at code 1
 moved from 10^-71.42 to 10^-71.54 while dV at that code moved by 0.07 %.
