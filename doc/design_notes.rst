@@ -976,9 +976,8 @@ forms are listed below.
      - 0 errors
 
 No figure moved by more than 1.3 % (trim's code-0 delay at ss_cold), apart
-from
-the low q levels of the power-up bench, which stay within 40 uV of 0 V, and
-the failure probabilities, which follow dV exponentially. pfail at code 1
+from the low q levels of the power-up bench, which stay within 40 uV of 0 V,
+and the failure probabilities, which follow dV exponentially. pfail at code 1
 moved from 10^-71.42 to 10^-71.54 while dV at that code moved by 0.07 %.
 
 The estimate below scales each bench's core-minutes of the CI run of commit
