@@ -414,6 +414,15 @@ own on the bitline precharge line (``Xinput`` in ``macro/slice.sp``). The
 inner nodes then refill through one pass gate, and in the same deck at
 ss_cold both nodes and both inputs sat at 1.620 V at every clock edge.
 
+The hazard bench, whose read starts from the bench's own precharge, moved
+too. Before the change the amplifier's flip point at tt sat at -37.9 mV
+(hazard bench at tt, commit 931d1cb), far from the +1.3 and +2.8 mV that the
+same bench gave at ss_cold and ff_hot. With the input precharge it sits at
++1.3 mV at tt (hazard bench at tt, commit e85a89c). The read energy at tt rose from 4.21 to 4.26 pJ (energy
+bench at tt, commit d6d45cb), and the smallest latch differential of the
+interleave bench at sf_hot fell from 83.7 to 78.7 mV, with the input pair's
+extra junctions on the amplifier's input.
+
 2. Read energy
 ==============
 
