@@ -715,17 +715,21 @@ def test_wordline_fall_fails_when_the_wordline_stays_high():
         readout.figures("words", 0, waves, VDD, waves, waves, waves)
 
 
-@pytest.mark.parametrize("file_name", [schedule.TIMING_FILE, schedule.COLUMN_FILE])
-@pytest.mark.parametrize("damage", ["missing", "garbled"])
-def test_damaged_timing_files_fail(tmp_path, monkeypatch, capsys, file_name, damage):
-    write_words(tmp_path, words_bench().waves())
-    path = tmp_path / file_name
+def damage_file(path, damage):
     if damage == "missing":
         path.unlink()
     else:
         lines = path.read_text().splitlines()
         lines[300] = lines[300].replace("e", "x", 2)
         path.write_text("\n".join(lines))
+
+
+@pytest.mark.parametrize("file_name", [schedule.TIMING_FILE, schedule.COLUMN_FILE])
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_damaged_timing_files_fail(tmp_path, monkeypatch, capsys, file_name, damage):
+    write_words(tmp_path, words_bench().waves())
+    path = tmp_path / file_name
+    damage_file(path, damage)
     assert run_main(monkeypatch, tmp_path) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -812,12 +816,7 @@ def test_interleave_latch_differential_is_read_at_sense_enable(tmp_path, monkeyp
 def test_damaged_interleave_files_fail(tmp_path, monkeypatch, capsys, file_name, damage):
     write_interleave(tmp_path, interleave_bench().waves())
     path = tmp_path / file_name
-    if damage == "missing":
-        path.unlink()
-    else:
-        lines = path.read_text().splitlines()
-        lines[300] = lines[300].replace("e", "x", 2)
-        path.write_text("\n".join(lines))
+    damage_file(path, damage)
     assert run_main(monkeypatch, tmp_path, "interleave") == 1
     captured = capsys.readouterr()
     assert captured.out == ""
