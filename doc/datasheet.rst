@@ -85,9 +85,19 @@ holds sense-enable until the output latch has captured. The output latch
 holds q until the next read. The reset is a level taken from the dummy
 bitline, so the macro reaches idle within one loop from any power-up state.
 
+Reads and writes may follow each other in any order, to any address, on
+consecutive cycles and with no idle cycle between them. The amplifier's input
+pair has a precharge of its own on the bitline precharge line, so its inner
+nodes are restored after every cycle, a write included, and no read depends
+on the data of the cycle before it. The interleave bench checks this at every
+corner with reads right after a write of another word and of the same word,
+writes right after reads and reads two cycles after a write, each followed by
+a change of column group.
+
 The events of a read at tt are listed below, in ps from the clock pin's
 half-supply crossing (probe copy of the quick bench, extracted core, far
-slice, design notes section 2.4).
+slice, design notes section 2.4, on the design before the amplifier's input
+precharge).
 
 ====================================================  =========
 Event                                                 Time (ps)
@@ -106,17 +116,17 @@ Dummy bitline precharge restarts                      1183
 
 The timing figures below come from the words bench (one word in every row
 written and read back from power-up, every q bit toggling on every read) in
-the sign-off run at commit 54447e1, at trim code 1. The benches
+the CI run of commit e85a89c pinned to two cores, at trim code 1. The benches
 ran with a 5 ns clock and moved every input 0.2 ns after the rising edge.
 
-====================================  ========  ========  ========  ========  ========
-Figure                                tt        ss_cold   ff_hot    sf_hot    fs_cold
-====================================  ========  ========  ========  ========  ========
-Read access, clock to q (ns)          1.32      2.04      1.04      1.59      1.63
-Bitline differential, smallest (mV)   290       321       231       237       289
-Wordline at sense-enable (% vdd)      98.2      99.6      91.3      95.2      100.8
-Wordline fall after sense-enable (ps) 48        64        39        57        60
-====================================  ========  ========  ========  ========  ========
+=======================================  ========  ========  ========  ========  ========
+Figure                                   tt        ss_cold   ff_hot    sf_hot    fs_cold
+=======================================  ========  ========  ========  ========  ========
+Read access, clock to q (ns)             1.32      2.03      1.04      1.59      1.63
+Bitline differential, smallest (mV)      279       314       226       229       287
+Wordline at sense-enable (% vdd)         98.2      99.6      91.5      94.0      100.8
+Wordline fall after sense-enable (ps)    48        64        39        57        60.4
+=======================================  ========  ========  ========  ========  ========
 
 The clock period and input hold time above are those of the benches. A
 shorter period or a smaller hold time has not been characterised.
@@ -127,7 +137,8 @@ shorter period or a smaller hold time has not been characterised.
 Each row of the specification is listed below with its limit and its result
 at each corner where it is judged. Unless a row says otherwise, the figures
 come from transistors at trim code 1, and the model, trim-search and flow
-rows from their benches, all in the sign-off run at commit 54447e1.
+rows from their benches, all in the CI run of commit e85a89c pinned to two
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +168,17 @@ rows from their benches, all in the sign-off run at commit 54447e1.
    * - Read access, clock to q (ns)
      - 4.5 max
      - 1.32
-     - 2.04
+     - 2.03
      - 1.04
      - 1.59
      - 1.63
    * - Bitline differential at sense-enable, smallest read (mV)
      - 100 min
-     - 290
-     - 321
-     - 231
-     - 237
-     - 289
+     - 279
+     - 314
+     - 226
+     - 229
+     - 287
    * - Largest over smallest differential across corners
      - 2.0 max
      - 1.39 (ss_cold over ff_hot)
@@ -191,32 +202,32 @@ rows from their benches, all in the sign-off run at commit 54447e1.
      -
    * - Read energy per access (pJ)
      - 2.0 max
-     - 4.21 (out of reach, pending)
+     - 4.26 (out of reach, recorded, pending)
      -
      -
      -
      -
    * - Sense-amplifier offset sigma, 40 samples, extracted (mV)
      - 15 max
-     - 10.6
+     - 10.5
      - 10.2
-     - 11.0
+     - 10.9
      -
      -
    * - Read static noise margin, lowest of 40 samples, schematic (mV)
      - 100 min
      - 393
-     -
-     -
+     - 392
+     - 354
      - 276
-     -
+     - 414
    * - Model against transistors, differential at sense-enable (%)
      - 15 max
-     - 9.51
-     - 2.64
-     - 12.08
-     - 12.07
-     - 7.46
+     - 8.55
+     - 1.96
+     - 11.69
+     - 11.03
+     - 6.71
    * - Trim-search bench, failed checks
      - 0
      - 0
@@ -262,7 +273,7 @@ rows from their benches, all in the sign-off run at commit 54447e1.
    * - Modelled read-failure probability, searched code, stretch
      - 1e-6 max
      -
-     - 4.1e-95
+     - 3.9e-94
      -
      -
      -
@@ -291,8 +302,8 @@ The project adds the rows below to those of the specification.
      - 90 min
      - 98.2
      - 99.6
-     - 91.3
-     - 95.2
+     - 91.5
+     - 94.0
      - 100.8
    * - Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point
      - 0
@@ -301,10 +312,24 @@ The project adds the rows below to those of the specification.
      - 0
      -
      -
+   * - Bits read wrong, writes and reads mixed across rows, groups and data
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Latch differential at sense-enable, smallest read of the interleave bench (mV)
+     - 60 min
+     - 119
+     - 147
+     - 86
+     - 79
+     - 135
    * - Dummy wordline rise over the row wordline's
      - 0.9 to 1.1
      - 1.04
-     - 0.96
+     - 0.97
      - 0.97
      - 1.05
      - 0.94
@@ -312,44 +337,44 @@ The project adds the rows below to those of the specification.
      - 0.9 to 1.1
      - 1.03
      - 0.92
-     - 0.99
+     - 1.02
      - 0.96
-     - 0.92
+     - 0.91
    * - Latch differential at sense-enable, smallest read (mV)
      - 60 min
-     - 121
-     - 145
-     - 90
-     - 88
-     - 135
+     - 119
+     - 144
+     - 91
+     - 86
+     - 134
    * - Lowest line of the read pair when precharge ends (% vdd)
      - 98 min
+     - 100.2
+     - 100.0
+     - 100.5
      - 100.3
-     - 99.9
-     - 100.4
-     - 100.3
-     - 100.3
+     - 100.2
    * - Wordline fall after sense-enable, latest read (ps)
      - 60 max
      - 48
      - 64 (pending)
      - 39
      - 57
-     - 60
+     - 60.4 (pending)
    * - Write margin at code 0, 3-sigma point of 40 samples (ps)
      - 0 min
      -
-     - 484 (make write-margin-ss)
-     - 172
+     - not run
+     - 106
      -
-     - 431
+     - 273
 
 The write margin ends at the earlier of the wordline leaving 90 % and the
-bitline precharge turning on. The ss_cold run stays outside CI for its time,
-as `make write-margin-ss`; its figure comes from that target on commit
-54447e1's design. The snm bench judges only its worst
-corner's lowest sample, and the tt and sf_hot figures above are those
-lowest samples.
+bitline precharge turning on, and its 3-sigma point is the mean less three
+sigma of the 40 samples. The ss_cold run stays outside CI for its time, as
+`make write-margin-ss`, and has not been run on the present design. The snm
+bench judges only its worst corner's lowest sample, and the other corners'
+figures above are their own lowest samples.
 
 5. Trim and trim search
 =======================
@@ -360,16 +385,16 @@ lowest samples.
 The code sets how many of the replica column's nine cells discharge the
 dummy bitline (43 fF at tt). Every row of the specification uses code 1. The sense-enable
 delay below is measured from the internal clock to sense-enable at half
-supply at the far amplifier, by the trim bench in the sign-off run at commit
-54447e1.
+supply at the far amplifier, by the trim bench in the CI run of commit
+e85a89c pinned to two cores.
 
 ====  =============  =======  =======  =======  =======  =======
 Code  Replica cells  tt       ss_cold  ff_hot   sf_hot   fs_cold
 ====  =============  =======  =======  =======  =======  =======
-0     6              616 ps   911 ps   487 ps   746 ps   751 ps
-1     4              672 ps   1013 ps  526 ps   806 ps   820 ps
-2     2              809 ps   1310 ps  626 ps   966 ps   1012 ps
-3     1              1070 ps  1828 ps  826 ps   1318 ps  1325 ps
+0     6              616 ps   926 ps   490 ps   747 ps   750 ps
+1     4              672 ps   1013 ps  526 ps   806 ps   821 ps
+2     2              809 ps   1311 ps  628 ps   966 ps   1011 ps
+3     1              1070 ps  1828 ps  831 ps   1318 ps  1325 ps
 ====  =============  =======  =======  =======  =======  =======
 
 The plot doc/plots/trim_codes.png shows these delays beside the model's
@@ -427,7 +452,7 @@ The cocotb bench (benches/logic) runs the block in Icarus Verilog against a
 memory whose reads fail as the model says. Each bit is read by
 ``sensed_bit(stored, dv, offset)`` with dv the model's differential at
 ss_cold for the code under test, scaled by the cell's current factor, and
-offset the die's amplifier offset for that bit. Its 18 cases cover a first
+offset the die's amplifier offset for that bit. Its 20 cases (186 checks) cover a first
 pass at each code, only code 3 passing, no code passing, one weak word, a
 code that passes after a failing one, and seeded random dies. An Icarus reset
 test starts from unknown inputs and checks every output after reset. Both
@@ -455,7 +480,7 @@ t_se - t_skew. The model integrates the dummy bitline's fall to the trip
 voltage, adds the residual and integrates the bitline over that time.
 
 The offset is Gaussian with the specification's limit of 15 mV sigma, rather
-than the 11.0 mV measured, so the probabilities hold for any amplifier that
+than the 10.9 mV measured, so the probabilities hold for any amplifier that
 passes sign-off. A read of the whole array fails when any of the four
 amplifiers' offsets exceeds the differential in either direction. The
 cell-current spread is not included. The searched code is the code the trim
@@ -478,52 +503,52 @@ corner.
      - Fail, code 1
      - Fail, code 2
    * - tt
-     - 187
-     - 271
-     - 506
-     - 812
-     - 6.5e-35
-     - 3.8e-72
-     - 7.8e-249
+     - 181
+     - 263
+     - 497
+     - 815
+     - 7.3e-33
+     - 1.9e-68
+     - 1.1e-239
    * - ss_cold
-     - 248
-     - 311
-     - 402
-     - 502
-     - 6.8e-61
-     - 4.1e-95
-     - 6.2e-158
+     - 245
+     - 310
+     - 414
+     - 505
+     - 1.7e-59
+     - 3.9e-94
+     - 7.0e-167
    * - ff_hot
-     - 133
-     - 210
-     - 449
-     - 886
-     - 3.0e-18
-     - 4.1e-44
-     - 2.6e-196
+     - 130
+     - 205
+     - 439
+     - 870
+     - 2.1e-17
+     - 4.7e-42
+     - 8.5e-188
    * - sf_hot
-     - 133
-     - 204
-     - 406
-     - 675
-     - 2.9e-18
-     - 2.2e-41
-     - 1.1e-160
-   * - fs_cold
+     - 130
      - 199
-     - 273
-     - 463
-     - 597
-     - 1.4e-39
-     - 1.3e-73
-     - 1.0e-208
+     - 399
+     - 679
+     - 1.8e-17
+     - 1.3e-39
+     - 4.0e-155
+   * - fs_cold
+     - 196
+     - 269
+     - 461
+     - 604
+     - 2.4e-38
+     - 1.6e-71
+     - 4.4e-207
 
-Code 3 gives 1.5e-244 at ss_cold and below 1e-300 elsewhere. With the
-searched code 1, the stretch row's failure probability at ss_cold is 4.1e-95,
+Code 3 gives 3.6e-248 at ss_cold and below 1e-300 elsewhere. With the
+searched code 1, the stretch row's failure probability at ss_cold is 3.9e-94,
 far below its 1e-6 bound. These figures assume every amplifier and cell at
 its nominal corner behaviour apart from the offset, so they bound only that
 mechanism. A 15 mV sigma offset would need a differential below about 80 mV
-to reach 1e-6, against 133 mV at code 0 at ff_hot and sf_hot, the smallest.
+to reach 1e-6, against 130 mV at code 0 at ff_hot and sf_hot, the smallest.
 
 The model's error against the transistors' differential in the same runs is
 in section 4, and doc/plots/model_vs_transistors.png plots each read.
@@ -539,13 +564,11 @@ The figures of this datasheet come from the runs below.
 
    * - Run
      - Figures
-   * - ``signoff run signoff/sram.toml`` at commit 54447e1, in a fresh clone
-       (CI on 8 cores)
+   * - ``signoff run signoff/sram.toml`` at commit e85a89c, in a fresh clone
+       with an empty HOME, ``.ci/run`` pinned to two cores
      - Sections 3 to 6 and 8, and every plot but the layouts
    * - ``signoff run signoff/timing_core.toml`` in the same CI run
      - Section 9
-   * - ``make write-margin-ss`` on the design of commit 54447e1
-     - The write margin at ss_cold in section 4
    * - A probe copy of the quick bench at tt (not kept), design notes 2.4
      - The read events of section 3
 
@@ -557,12 +580,14 @@ of the datasheet's plots names its run in a footer.
 ==============
 
 The energy bench reads at tt, at code 1, with every input switching, and
-integrates the supply current over one read cycle. It gives 4.21 pJ per access
-in the sign-off run at commit 54447e1, above the 2.0 pJ limit, which is out of
-reach in this architecture: the floors of its parts add to about 2.4 pJ. The
-split by block (``make energy-split``), the seven attempts to reduce it and
-each part against its floor and the 2.65 pJ budget are recorded in the design
-notes, section 2.
+integrates the supply current over one read cycle. It gives 4.26 pJ per access
+in the CI run of commit e85a89c, above the 2.0 pJ limit, which is out of
+reach in this architecture because the floors of its parts add to about
+2.4 pJ. The best figure, 4.21 pJ, was drawn before the amplifier's input
+precharge was added. The split by block (``make energy-split``) and the
+attempts to reduce it are recorded in the design notes, section 2, and the
+three attempts that the sign-off reads as the row's records, each with its
+split against the floors and the 2.65 pJ budget, in doc/energy.
 
 9. Timing core layout
 =====================
@@ -599,14 +624,16 @@ The rows below are not met and stand in signoff/pending with their reasons.
      - Reason
    * - Read energy per access, tt
      - 2.0 pJ max
-     - 4.21 pJ
-     - Out of reach in this architecture, with three attempts as records;
-       the parts' floors add to about 2.4 pJ (design notes, section 2).
+     - 4.21 pJ (4.26 pJ on the present design)
+     - Out of reach in this architecture, recorded by the sign-off with
+       three attempts as its records; the parts' floors add to about
+       2.4 pJ (design notes, section 2).
    * - Wordline fall after sense-enable, latest read
      - 60 ps max
-     - 63.5 ps at ss_cold
+     - 63.7 ps at ss_cold, 60.4 ps at fs_cold
      - A later kill leaves the wordline below 90 % at sense-enable at
-       ff_hot (design notes, 1.26).
+       ff_hot (design notes, 1.26). The skew stage matched to the sense
+       path is the planned repair.
 
 One planted fault is a listed miss rather than a row: a dummy-wordline riser
 drawn on poly slows every code together, so the sense-enable span at tt stays

@@ -14,7 +14,8 @@ of them discharge the dummy bitline. Sense-enable and the row clock are driven
 by further copies of the wordline driver, each into a wordline's load and
 through the same small buffer, so the bitline differential at sense-enable is
 set by the replica alone. On reads the bitline precharge restarts from
-sense-enable at the far slice. The timing core (bitcell, replica
+sense-enable at the far slice. The amplifier's input pair has a precharge of
+its own, so reads and writes may follow each other in any order. The timing core (bitcell, replica
 column, wordline driver and sense amplifier) is drawn in Magic and simulated
 from its extracted layout in every bench of the macro.
 
@@ -60,7 +61,8 @@ so they must be static while cen is low.
 ## 3. Results
 
 Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
-clone (the CI run of commit 54447e1), at trim code 1 unless a code is named.
+clone (the CI run of commit e85a89c pinned to two cores), at trim code 1
+unless a code is named.
 The bitcell, the replica column, the wordline driver and the sense amplifier
 are simulated from their extracted layouts and the other cells from their
 schematics. The corners are those of the specification: tt (1.8 V, 27 C),
@@ -73,36 +75,38 @@ The specification's rows are summarised first.
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse | 0 | 0 | pattern, tt, quarters 0 to 3 |
 | Bits read wrong, one word in every row from power-up | 0 | 0 | words, every corner |
-| Read access, clock to data | 4.5 ns max | 2.04 ns | words, ss_cold |
-| Bitline differential at sense-enable, smallest read | 100 mV min | 231 mV | words, ff_hot |
+| Read access, clock to data | 4.5 ns max | 2.03 ns | words, ss_cold |
+| Bitline differential at sense-enable, smallest read | 100 mV min | 226 mV | words, ff_hot |
 | Largest over smallest differential across corners | 2.0 max | 1.39 | words, ss_cold over ff_hot |
 | Sense-enable delay monotonic over the codes | monotonic | monotonic | trim, every corner |
 | Sense-enable delay, code 3 over code 0 | 1.6 min | 1.74 | trim, tt |
-| Read energy per access | 2.0 pJ max | 4.21 pJ (out of reach, pending) | energy, tt |
-| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | 11.0 mV | offset, ff_hot |
+| Read energy per access | 2.0 pJ max | 4.26 pJ (out of reach, recorded, pending) | energy, tt |
+| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | 10.9 mV | offset, ff_hot |
 | Read static noise margin, lowest of 40 samples, schematic | 100 mV min | 276 mV | snm, sf_hot |
-| Model against transistors, differential at sense-enable | 15 % max | 12.1 % | model, ff_hot and sf_hot (2.6 to 9.5 % elsewhere) |
+| Model against transistors, differential at sense-enable | 15 % max | 11.7 % | model, ff_hot (11.0 % at sf_hot, 2.0 to 8.6 % elsewhere) |
 | Trim-search bench, failed checks | 0 | 0 | logic |
 | Trim search after reset, unknown outputs | 0 | 0 | logic |
 | Trim search, worst setup slack, slow and fast libraries, 5 % derate | 0 ns min | 1.74 ns | flow |
 | Trim search, worst hold slack, slow and fast libraries, 5 % derate | 0 ns min | 0.19 ns | flow |
 | Trim search, routing and DRC violations | 0 | 0 | flow |
 | Read access at typical (stretch) | 3.0 ns max | 1.32 ns | words, tt |
-| Modelled read-failure probability, searched code (stretch) | 1e-6 max | 4.1e-95 | model, ss_cold |
+| Modelled read-failure probability, searched code (stretch) | 1e-6 max | 3.9e-94 | model, ss_cold |
 
 The project's own rows are listed below.
 
 | Row | Limit | Result | Bench and corner |
 |---|---|---|---|
 | Bits read wrong after each forced control state | 0 | 0 | powerup, tt, ss_cold, ff_hot |
-| Selected wordline at sense-enable's half-supply crossing | 90 % min | 91.3 % | words, ff_hot |
+| Selected wordline at sense-enable's half-supply crossing | 90 % min | 91.5 % | words, ff_hot |
 | Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point | 0 | 0 | hazard, tt, ss_cold, ff_hot |
-| Write margin at code 0, 3-sigma point of 40 samples | 0 ps min | 172 ps | write_margin, ff_hot (431 ps at fs_cold) |
+| Write margin at code 0, 3-sigma point of 40 samples | 0 ps min | 106 ps | write_margin, ff_hot (273 ps at fs_cold) |
 | Dummy wordline rise over the row wordline's | 0.9 to 1.1 | 0.94 to 1.05 | words, fs_cold to sf_hot |
-| Sense-enable rise over the row wordline's | 0.9 to 1.1 | 0.92 to 1.03 | words, fs_cold to tt |
-| Latch differential at sense-enable, smallest read | 60 mV min | 87.5 mV | words, sf_hot |
-| Lowest line of the read pair when precharge ends | 98 % min | 99.9 % | words, ss_cold |
-| Wordline fall after sense-enable, latest read | 60 ps max | 63.5 ps (not met, pending) | words, ss_cold |
+| Sense-enable rise over the row wordline's | 0.9 to 1.1 | 0.91 to 1.03 | words, fs_cold to tt |
+| Latch differential at sense-enable, smallest read | 60 mV min | 85.9 mV | words, sf_hot |
+| Bits read wrong, writes and reads mixed across rows, groups and data | 0 | 0 | interleave, every corner |
+| Latch differential at sense-enable, smallest read of the interleave bench | 60 mV min | 78.5 mV | interleave, sf_hot |
+| Lowest line of the read pair when precharge ends | 98 % min | 100.0 % | words, ss_cold |
+| Wordline fall after sense-enable, latest read | 60 ps max | 63.7 ps (not met, pending; 60.4 ps at fs_cold) | words, ss_cold |
 
 The words bench gives the read path at each corner as follows. The wordline
 fall is the time from sense-enable at the far amplifier crossing half supply
@@ -110,11 +114,11 @@ to the selected wordline falling through it, latest read.
 
 | Corner | Access (ns) | Smallest differential (mV) | Latch differential (mV) | Wordline at sense-enable (%) | Wordline fall (ps) |
 |---|---|---|---|---|---|
-| tt | 1.32 | 290 | 121 | 98.2 | 48 |
-| ss_cold | 2.04 | 321 | 145 | 99.6 | 64 |
-| ff_hot | 1.04 | 231 | 90 | 91.3 | 39 |
-| sf_hot | 1.59 | 237 | 88 | 95.2 | 57 |
-| fs_cold | 1.63 | 289 | 135 | 100.8 | 60 |
+| tt | 1.32 | 279 | 119 | 98.2 | 48 |
+| ss_cold | 2.03 | 314 | 144 | 99.6 | 64 |
+| ff_hot | 1.04 | 226 | 91 | 91.5 | 39 |
+| sf_hot | 1.59 | 229 | 86 | 94.0 | 57 |
+| fs_cold | 1.63 | 287 | 134 | 100.8 | 60.4 |
 
 The trim bench gives the sense-enable delay from cki to the far amplifier at
 each code. Code 0 turns on six replica cells, code 1 four, code 2 two and
@@ -123,10 +127,10 @@ code 3 one, on a dummy bitline of 43 fF.
 | Corner | Code 0 (ps) | Code 1 (ps) | Code 2 (ps) | Code 3 (ps) | Span |
 |---|---|---|---|---|---|
 | tt | 616 | 672 | 809 | 1070 | 1.74 |
-| ss_cold | 911 | 1013 | 1310 | 1828 | 2.01 |
-| ff_hot | 487 | 526 | 626 | 826 | 1.70 |
-| sf_hot | 746 | 806 | 966 | 1318 | 1.77 |
-| fs_cold | 751 | 820 | 1012 | 1325 | 1.76 |
+| ss_cold | 926 | 1013 | 1311 | 1828 | 1.97 |
+| ff_hot | 490 | 526 | 628 | 831 | 1.69 |
+| sf_hot | 747 | 806 | 966 | 1318 | 1.77 |
+| fs_cold | 750 | 821 | 1011 | 1325 | 1.77 |
 
 The drawn timing core passes `signoff run signoff/timing_core.toml` in the same
 CI run: zero DRC errors, an LVS match on every cell, and an offset sigma of
@@ -145,8 +149,10 @@ corner, the trim search, the read-failure probability per code and the
 layout. Its plots in `doc/plots` (read waveform, trim codes, model against
 transistors, offset histogram, SNM butterfly and the drawn cells) are drawn by
 `make plots`. Rows not met are listed in `signoff/pending`. The write margin
-at ss_cold runs outside CI for its time as `make write-margin-ss`; its 3-sigma
-point was 484 ps at commit 54447e1's design.
+at ss_cold runs outside CI for its time as `make write-margin-ss`. Its last
+figure, 484 ps on the design of commit 54447e1, is the mean plus three sigma
+that the run's values.csv lists, not the 3-sigma point that the row judges
+(the mean less three sigma), and it has not been run on the present design.
 
 ## 4. Use
 
