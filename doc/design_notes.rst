@@ -727,6 +727,15 @@ its floor is largest in the bitlines and the drivers, and the next lever is
 a kill that tracks the row at ff_hot, so that dV can come down to the 150 to
 200 mV of the plan.
 
+Attempts 5 to 7 are also recorded one a file in doc/energy (attempt_5.rst,
+attempt_6.rst and attempt_7.rst), each with its change, its run, its total and
+its split against the floors, and the locked row names those three files as
+its out-of-reach records. The splits of attempts 5 and 6 were run for those
+records on commits df4d3ed and 5f5f7cc with the split grouping of commit
+54447e1, and gave 4.33 and 4.23 pJ. The amplifier's input precharge of 1.29
+raised the energy bench at tt to 4.26 pJ (CI run of commit e85a89c pinned to
+two cores), so attempt 7's 4.21 pJ stays the best figure.
+
 2.4 Read cycle at tt
 --------------------
 
