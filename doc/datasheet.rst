@@ -566,7 +566,10 @@ The figures of this datasheet come from the runs below.
      - Figures
    * - ``signoff run signoff/sram.toml`` at commit e85a89c, in a fresh clone
        with an empty HOME, ``.ci/run`` pinned to two cores
-     - Sections 3 to 6 and 8, and every plot but the layouts
+     - Sections 3 to 6 and 8
+   * - The same ``.ci/run`` of commit e85a89c pinned to the other six cores,
+       run beside it, whose figures are the same to the last printed digit
+     - Every plot but the layouts
    * - ``signoff run signoff/timing_core.toml`` in the same CI run
      - Section 9
    * - A probe copy of the quick bench at tt (not kept), design notes 2.4
@@ -595,8 +598,8 @@ split against the floors and the 2.65 pJ budget, in doc/energy.
 The bitcell, the replica column, the wordline driver and the sense amplifier
 are drawn by Magic Tcl scripts under the kit's ordinary logic rules and pass
 `signoff run signoff/timing_core.toml`: zero DRC errors, an LVS match on each
-cell, and an offset sigma of 11.0 mV at worst (ff_hot) over 40 samples of the
-extracted sense amplifier alone. The cells and their areas are listed below.
+cell, and an offset sigma of 10.5 mV over 40 samples of the extracted sense
+amplifier alone (tt, the one corner that the configuration's table lists). The cells and their areas are listed below.
 
 ==============  ===========  =========================================================
 Cell            Area (um2)   Layout

@@ -1162,6 +1162,44 @@ following were tried and not kept, each on one run at tt.
      - no change at all, so no time point was rejected for want of
        convergence
 
+3.2 CI on two and on six cores
+------------------------------
+
+Commit e85a89c (the shortened benches, device bypass in the words, pattern
+and interleave decks, and the interleave bench) was run twice in fresh clones
+with an empty HOME, side by side on the same machine: ``.ci/run`` pinned to
+two cores (``taskset -c 0,1``), and ``.ci/run`` pinned to the other six. Both
+exited 0 with sram SIGNOFF OPEN (read_energy, wl_fall and the listed riser
+fault) and timing_core SIGNOFF PASS. The six-core run took 60 minutes. The
+pinned run took PINNED_TOTAL minutes, against the 105 of the budget and the 120 of
+CI's limit, so a two-core machine would not land it. Each ran beside the
+other, so both times carry some load of the other run.
+
+The core time of each bench in the pinned run, from each run's first and
+last file, is listed below with the six-core run's beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Bench
+     - Runs
+     - Pinned (core-min)
+     - Six cores (core-min)
+PINNED_ROWS
+The rows of sram took PINNED_SUM core-minutes and the timing core's offset rows
+about 8, against the 160 of the budget. The faults took PINNED_FAULTS minutes of
+wall time pinned and 12 on six cores, where equalizer_on's five model runs,
+one after another, are the longest chain (about 11 minutes against 8). The
+longest single run was words at ss_cold, about 9 minutes.
+
+The budget is not met. The benches that cover every word (words, pattern and
+interleave) take about 100 core-minutes at today's cost of a cycle, and the
+write margin's 80 samples about 50. Device evaluation is nearly all of a
+macro run's time (section 3.1), so the next savings must come from fewer
+transistors in each run (a bench of one slice where a row allows it) or
+fewer samples' cycles, each of which needs its own comparison.
+
 4. Crossings
 ============
 

@@ -134,8 +134,8 @@ code 3 one, on a dummy bitline of 43 fF.
 
 The drawn timing core passes `signoff run signoff/timing_core.toml` in the same
 CI run: zero DRC errors, an LVS match on every cell, and an offset sigma of
-11.0 mV at worst (ff_hot) over 40 samples on the extracted sense amplifier
-alone. The cells' areas are listed below.
+10.5 mV over 40 samples on the extracted sense amplifier alone (tt, the one
+corner that the configuration's table lists). The cells' areas are listed below.
 
 | Cell | Area (um2) |
 |---|---|
