@@ -1171,9 +1171,10 @@ with an empty HOME, side by side on the same machine: ``.ci/run`` pinned to
 two cores (``taskset -c 0,1``), and ``.ci/run`` pinned to the other six. Both
 exited 0 with sram SIGNOFF OPEN (read_energy, wl_fall and the listed riser
 fault) and timing_core SIGNOFF PASS. The six-core run took 60 minutes. The
-pinned run took PINNED_TOTAL minutes, against the 105 of the budget and the 120 of
-CI's limit, so a two-core machine would not land it. Each ran beside the
-other, so both times carry some load of the other run.
+pinned run took 129 minutes, against the 105 of the budget and the 120 of
+CI's limit (111 for the rows, 13 for the faults and 4 for the timing core),
+so a two-core machine would not land it. The six-core run ran beside the
+first hour of the pinned run, so both times carry some of the other's load.
 
 The core time of each bench in the pinned run, from each run's first and
 last file, is listed below with the six-core run's beside it.
@@ -1186,11 +1187,67 @@ last file, is listed below with the six-core run's beside it.
      - Runs
      - Pinned (core-min)
      - Six cores (core-min)
-PINNED_ROWS
-The rows of sram took PINNED_SUM core-minutes and the timing core's offset rows
-about 8, against the 160 of the budget. The faults took PINNED_FAULTS minutes of
+   * - write_margin
+     - 40 samples at fs_cold and at ff_hot
+     - 50.7
+     - 53.7
+   * - words
+     - 5 corners
+     - 41.9
+     - 43.4
+   * - pattern
+     - 4 quarters at tt
+     - 30.4
+     - 32.9
+   * - offset
+     - 40 samples at tt, ss_cold and ff_hot
+     - 26.4
+     - 28.0
+   * - interleave
+     - 5 corners
+     - 24.4
+     - 24.6
+   * - powerup
+     - 3 corners
+     - 13.2
+     - 11.3
+   * - model
+     - 5 corners
+     - 11.7
+     - 11.2
+   * - hazard
+     - 3 corners
+     - 5.2
+     - 4.9
+   * - trim
+     - 5 corners
+     - 5.2
+     - 5.3
+   * - flow
+     - 1
+     - 3.7
+     - 2.6
+   * - energy
+     - tt
+     - 3.4
+     - 3.8
+   * - snm
+     - 200 samples
+     - 1.6
+     - 2.0
+   * - logic
+     - 1
+     - 0.2
+     - 0.1
+   * - Total
+     -
+     - 218.0
+     - 223.8
+
+The rows of sram took 218 core-minutes (111 minutes of wall time pinned) and the timing core's offset rows
+about 8, against the 160 of the budget. The faults took 13 minutes of
 wall time pinned and 12 on six cores, where equalizer_on's five model runs,
-one after another, are the longest chain (about 11 minutes against 8). The
+one after another, are the longest chain (about 12 minutes against 8). The
 longest single run was words at ss_cold, about 9 minutes.
 
 The budget is not met. The benches that cover every word (words, pattern and

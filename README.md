@@ -164,10 +164,11 @@ installed from requirements.txt. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs
-`make test` and prints `signoff/pending`. At 54447e1 it took 55 minutes on 8
-cores in a fresh clone, about 275 core-minutes of simulation for the rows,
-with `make write-margin-ss` running beside it on one core. That is past the
-30 minutes aimed at (design notes, section 3). Sign-off runs at most as many
+`make test` and prints `signoff/pending`. At commit e85a89c it took 129
+minutes in a fresh clone pinned to two cores, 218 core-minutes of simulation
+for the rows of sram, and 60 minutes on six cores. That is past the 105
+minutes that a two-core machine needs and the 30 aimed at on eight (design
+notes, section 3). Sign-off runs at most as many
 simulations at once as the free memory allows at 3.3 GB each (7 on a 24 GB
 machine).
 
