@@ -1248,14 +1248,15 @@ The rows of sram took 218 core-minutes (111 minutes of wall time pinned) and the
 about 8, against the 160 of the budget. The faults took 13 minutes of
 wall time pinned and 12 on six cores, where equalizer_on's five model runs,
 one after another, are the longest chain (about 12 minutes against 8). The
-longest single run was words at ss_cold, about 9 minutes.
+longest single run was words at fs_cold, 9.0 minutes pinned.
 
 The budget is not met. The benches that cover every word (words, pattern and
 interleave) take about 100 core-minutes at today's cost of a cycle, and the
 write margin's 80 samples about 50. Device evaluation is nearly all of a
 macro run's time (section 3.1), so the next savings must come from fewer
 transistors in each run (a bench of one slice where a row allows it) or
-fewer samples' cycles, each of which needs its own comparison.
+fewer cycles in each write-margin sample's run, each of which needs its own
+comparison.
 
 4. Crossings
 ============
