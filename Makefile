@@ -42,12 +42,13 @@ build: build/xschem/bitcell.spice layout
 	$(PYTHON) tools/gen_benches.py --out build/generated/benches
 
 # ------------------------------------------------------------------------------
-# Layout of the timing core
+# Layout
 # ------------------------------------------------------------------------------
 # Each script in layout/ draws one cell in Magic and writes its .mag files
 # into build/layout. The replica column places bitcells, so it comes second.
 
-LAYOUT_CELLS := bitcell replica_column wl_driver sense_amp
+TIMING_CORE  := bitcell replica_column wl_driver sense_amp
+LAYOUT_CELLS := $(TIMING_CORE) se_buffer
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
@@ -148,7 +149,7 @@ plots:
 	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make test first" >&2; exit 1; }
 	$(PYTHON) tools/plot_read.py $(WORDS_TT) doc/plots/read_tt.png
 	$(PYTHON) tools/plot_datasheet.py build/signoff/sram doc/plots
-	$(SIGNOFF) extract signoff/timing_core.toml $(LAYOUT_CELLS)
+	$(SIGNOFF) extract signoff/timing_core.toml $(TIMING_CORE)
 	python3 tools/plot_layout.py bitcell        doc/plots/layout_bitcell.png
 	python3 tools/plot_layout.py replica_column doc/plots/layout_replica_column.png 260
 	python3 tools/plot_layout.py wl_driver      doc/plots/layout_wl_driver.png
