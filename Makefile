@@ -48,7 +48,7 @@ build: build/xschem/bitcell.spice layout
 # into build/layout. The replica column places bitcells, so it comes second.
 
 TIMING_CORE  := bitcell replica_column wl_driver sense_amp
-LAYOUT_CELLS := $(TIMING_CORE) se_buffer
+LAYOUT_CELLS := $(TIMING_CORE) se_buffer dout_latch
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.mag)

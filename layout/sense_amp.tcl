@@ -145,9 +145,9 @@ set x_d    -4.12
 set x_se    4.12
 set x_r     2.34
 set x_bl    0.49
+set x_bl3   1.4
 set x_rv    3.68
 set x_tie   4.55
-set x_fg    1.3
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -205,25 +205,31 @@ foreach side {-1 1} {
     strip [expr {$side * ($xa + $sd18)}] [expr {$pair + 1.8}] [expr {$y_tail + 0.16}]
 }
 
-# Both foot gates meet over the row at one contact right of the axis, where
-# the se track from the side reaches it without passing under blb.
+# se climbs the axis on met3 from the pass gates' li to one foot contact. The
+# met1 gate stubs beside the axis are not mirror images, so se keeps above the
+# met2 tracks, where sa and sb and the bitlines meet it alike.
 set y_fg [expr {$foot + 1.85}]
 foreach side {-1 1} {
     set x [expr {$side * $xb}]
     rect poly [expr {$x - 0.075}] [expr {$foot + 1.45}] [expr {$x + 0.075}] $y_fg
 }
-rect poly [expr {-$xb - 0.075}] [expr {$y_fg - 0.165}] $x_fg [expr {$y_fg + 0.165}]
-gate_contact $x_fg $y_fg
-via   $x_fg $y_fg
-track $y_fg $x_fg [expr {$x_se + 0.13}]
+rect poly [expr {-$xb - 0.075}] [expr {$y_fg - 0.165}] [expr {$xb + 0.075}] [expr {$y_fg + 0.165}]
+gate_contact 0 $y_fg
 
-# The pass gates take se on li under the pfet row, which crosses the vdd
-# strips, and the li meets met2 beyond r1p, the one free met1 spot there.
 foreach side {-1 1} {
     set x [expr {$side * $xa}]
     rect metal1 [expr {$x - 0.16}] [expr {$y_se - 0.16}] [expr {$x + 0.16}] [expr {$y_se + 0.16}]
 }
-rect li [expr {-$xa - 0.115}] [expr {$y_se - 0.115}] [expr {$x_tie + 0.115}] [expr {$y_se + 0.115}]
+rect li    [expr {-$x_tie - 0.115}] [expr {$y_se - 0.115}] [expr {$x_tie + 0.115}] [expr {$y_se + 0.115}]
+rect viali -0.085 [expr {$y_se - 0.085}] 0.085 [expr {$y_se + 0.085}]
+foreach y [list $y_se $y_fg] {
+    via  0 $y
+    via2 0 $y
+}
+rect metal3 -0.15 $y_se 0.15 $y_fg
+
+# The li reaches met2 beyond r1p, the one free met1 spot by the port, and runs
+# as far past r0p so that r0 and r1 cross equal lengths of it.
 li_via $x_tie $y_se
 track  $y_se $x_se $x_tie
 
@@ -263,7 +269,7 @@ wire1  $xg [expr {$y_sb + 0.16}] $y_out
 # Output inverters
 # ------------------------------------------------------------------------------
 # One poly line serves the nfet and the pfet of each inverter. The sources
-# lie under the d and se tracks, so the outputs keep clear of both.
+# lie under the d track and the se port, so the outputs keep clear of both.
 
 foreach side {-1 1} {
     set x [expr {$side * $xr}]
@@ -286,15 +292,18 @@ foreach side {-1 1} {
 # Bitline inputs
 # ------------------------------------------------------------------------------
 # bl and blb come down from the top edge on met3 and meet the outer pass gate
-# strips on met2 below the pull-ups.
+# strips on met2 below the pull-ups. Their met3 stands off the axis to leave
+# room for se.
 
 foreach side {-1 1} name {bl blb} {
-    set x [expr {$side * $x_bl}]
+    set x  [expr {$side * $x_bl}]
+    set x3 [expr {$side * $x_bl3}]
     port $name metal2 [expr {$x - 0.13}] [expr {$ytop - 0.385}] [expr {$x + 0.13}] $ytop
-    via2 $x [expr {$ytop - 0.2}]
-    rect metal3 [expr {$x - 0.15}] $y_bl [expr {$x + 0.15}] [expr {$ytop - 0.2}]
-    via2 $x $y_bl
-    track $y_bl [expr {min($x, $side * ($xa + $sd15))}] [expr {max($x, $side * ($xa + $sd15))}] \
+    rect metal2 $x [expr {$ytop - 0.385}] $x3 [expr {$ytop - 0.015}]
+    via2 $x3 [expr {$ytop - 0.2}]
+    rect metal3 [expr {$x3 - 0.15}] $y_bl [expr {$x3 + 0.15}] [expr {$ytop - 0.2}]
+    via2 $x3 $y_bl
+    track $y_bl [expr {min($x3, $side * ($xa + $sd15))}] [expr {max($x3, $side * ($xa + $sd15))}] \
         [expr {$side * ($xa + $sd15)}]
 }
 
@@ -307,7 +316,7 @@ wire2 $x_d 0 $ytop
 
 port r0  metal2 [expr {-$x_r - 0.13}] 0 [expr {-$x_r + 0.13}] 0.37
 port r1  metal2 [expr {$x_r - 0.13}]  0 [expr {$x_r + 0.13}]  0.37
-port se  metal2 [expr {$x_se - 0.13}] 0 [expr {$x_se + 0.13}] [expr {$y_fg + 0.13}]
+port se  metal2 [expr {$x_se - 0.13}] 0 [expr {$x_se + 0.13}] [expr {$y_se + 0.13}]
 port vdd metal1 -$half 0 $half 0.48
 port vss metal1 -$half [expr {$ytop - 0.48}] $half $ytop
 
