@@ -42,19 +42,25 @@ build: build/xschem/bitcell.spice layout
 	$(PYTHON) tools/gen_benches.py --out build/generated/benches
 
 # ------------------------------------------------------------------------------
-# Layout of the timing core
+# Layout
 # ------------------------------------------------------------------------------
 # Each script in layout/ draws one cell in Magic and writes its .mag files
-# into build/layout. The replica column places bitcells, so it comes second.
+# into build/layout. The replica column places bitcells, so it comes after
+# the bitcell, and the row tile places the row cells beside a column of
+# bitcells.
 
-LAYOUT_CELLS := bitcell replica_column wl_driver sense_amp
+TIMING_CELLS := bitcell replica_column wl_driver sense_amp
+ROW_CELLS    := address_inverter predecode_clock predecode_line row_and row_nand
+LAYOUT_CELLS := $(TIMING_CELLS) $(ROW_CELLS) row_tile
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 build/layout/replica_column.mag: build/layout/bitcell.mag
+build/layout/row_tile.mag: build/layout/bitcell.mag build/layout/wl_driver.mag \
+    $(ROW_CELLS:%=build/layout/%.mag)
 
-build/layout/%.mag: layout/%.tcl layout/array_draw.tcl layout/gate_draw.tcl
+build/layout/%.mag: layout/%.tcl layout/array_draw.tcl layout/gate_draw.tcl layout/decode_draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
@@ -148,7 +154,7 @@ plots:
 	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make test first" >&2; exit 1; }
 	$(PYTHON) tools/plot_read.py $(WORDS_TT) doc/plots/read_tt.png
 	$(PYTHON) tools/plot_datasheet.py build/signoff/sram doc/plots
-	$(SIGNOFF) extract signoff/timing_core.toml $(LAYOUT_CELLS)
+	$(SIGNOFF) extract signoff/timing_core.toml $(TIMING_CELLS)
 	python3 tools/plot_layout.py bitcell        doc/plots/layout_bitcell.png
 	python3 tools/plot_layout.py replica_column doc/plots/layout_replica_column.png 260
 	python3 tools/plot_layout.py wl_driver      doc/plots/layout_wl_driver.png

@@ -1,146 +1,146 @@
 # ==============================================================================
-# wl_driver.tcl -- wordline driver layout
+# wl_driver.tcl -- wordline driver layout, one row of the array tall
 # ==============================================================================
 
-set cell wl_driver
+source [file join [file dirname [info script]] decode_draw.tcl]
 
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-# Coordinates are in um. Devices are placed by the centre of their channel.
+set cell  wl_driver
+set width 9.24
 
-source [file join [file dirname [info script]] gate_draw.tcl]
-
-# A generated device gets its own cell name, so that no other cell script that
-# writes into the same folder can overwrite it.
-proc device {name type w l nf x y gate} {
-    global cell pad
-    set topc [expr {$gate eq "top"}]
-    set botc [expr {$gate eq "bottom"}]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf \
-        guard 0 topc $topc botc $botc
-    set generated [instance list celldef $name]
-    select cell $name
-    delete
-    cellname rename $generated ${cell}_$name
-
-    load ${cell}_$name
-    select top cell
-    lassign [centre [string index $type 0]mos] cx cy
-    if {$topc || $botc} {
-        lassign [centre polycont] px py
-        set pad($name) [list [expr {$x + $px - $cx}] [expr {$y + $py - $cy}]]
-    }
-    load $cell
-
-    box values 0 0 0 0
-    getcell ${cell}_$name child 0 0 parent [um [expr {$x - $cx}]] [um [expr {$y - $cy}]]
-    identify $name
-}
-
-proc port {name x1 y1 x2 y2} {
-    rect metal1 $x1 $y1 $x2 $y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center metal1
-}
-
-# ------------------------------------------------------------------------------
-# Cell
-# ------------------------------------------------------------------------------
-
+path search .
 cellname create $cell
-load $cell
+load $cell -silent
 drc off
-units internal
 snap internal
 
-set width  4.8
-set nrow   0.78
-set prow   3.53
-set ytop   6.81
-set in_y   2.63
-set mid_y  3.18
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+# Gate stage on columns 0 to 8: en on 1 and 7, in on 3 and 5, mid on 4 in the
+# nfet stack and on 2 and 6 among the pfets. Output stage on columns 10 to
+# 18, wl on 12 and 16, mid on the odd columns.
 
-set c1 0.8
-set c2 1.8
-set c3 3.7
+set stack_top [expr {$n_bottom + 0.75}]
+set out_n     [expr {$n_bottom + 1.0}]
+set wide_p    [expr {$p_top - 1.25}]
+set narrow_p  [expr {$p_top - 0.63}]
+
+set y_x1  1.05
+set y_wl  1.16
+set y_en  1.75
+set y_mid 2.30
+set y_in  2.95
 
 # ------------------------------------------------------------------------------
-# Devices
+# Supplies and well
 # ------------------------------------------------------------------------------
-# Rows are aligned on their lower diffusion edge. Gates are contacted by the
-# script, so that one poly line serves the nfet and the pfet of a column.
+# The right edge abuts the first bitcell, whose nfets come within 0.135 of
+# it. Taps stop 0.3 short of that edge, and below the bitcell's own well the
+# nwell stops 0.21 short.
 
-device mn1 nfet 1.5  0.15 1 $c1 [expr {$nrow + 0.75}]  none
-device mn2 nfet 1.5  0.15 1 $c2 [expr {$nrow + 0.75}]  none
-device mn3a nfet 2.0  0.15 1 [expr {$c3 - 0.5}] [expr {$nrow + 1.0}]   none
-device mn3b nfet 2.0  0.15 1 [expr {$c3 + 0.5}] [expr {$nrow + 1.0}]   none
-device mp1 pfet 1.26 0.15 1 $c1 [expr {$prow + 0.63}]  none
-device mp2 pfet 2.5  0.15 1 $c2 [expr {$prow + 1.25}]  none
-device mp3a pfet 2.5  0.15 1 [expr {$c3 - 0.5}] [expr {$prow + 1.25}]  none
-device mp3b pfet 2.5  0.15 1 [expr {$c3 + 0.5}] [expr {$prow + 1.25}]  none
+rails $width 0.3
+box values [um [expr {$width - 0.21}]] [um $well_y] [um $width] [um 3.30]
+erase nwell
 
 # ------------------------------------------------------------------------------
-# Gates
+# Gate stage
 # ------------------------------------------------------------------------------
+# Each nfet is two 0.75 fingers, the two stack midpoints x1 tied on metal 1.
+# The in pfet's two 0.63 fingers sit between the en pfet's 1.25 fingers.
 
-foreach x [list $c1 $c2] {
-    rect poly [expr {$x - 0.075}] [expr {$nrow + 1.55}] [expr {$x + 0.075}] [expr {$prow - 0.05}]
-    rect poly [expr {$x - 0.075}] [expr {$in_y - 0.165}] [expr {$x + 0.35}] [expr {$in_y + 0.165}]
-    gate_contact [expr {$x + 0.35}] $in_y
+diffusion ndiff 0 8 $n_bottom $stack_top
+foreach c {0 2 4 6 8} {
+    diff_contact ndiffc $c $n_bottom $stack_top
 }
 
-foreach x [list [expr {$c3 - 0.5}] [expr {$c3 + 0.5}]] {
-    rect poly [expr {$x - 0.075}] [expr {$nrow + 2.05}] [expr {$x + 0.075}] [expr {$prow - 0.05}]
+rect pdiff [expr {[column 0] - 0.305}] $wide_p [expr {[column 2] + 0.145}] $p_top
+rect pdiff [expr {[column 2] - 0.145}] $narrow_p [expr {[column 6] + 0.145}] $p_top
+rect pdiff [expr {[column 6] - 0.145}] $wide_p [expr {[column 8] + 0.305}] $p_top
+foreach c {0 2 6 8} {
+    diff_contact pdiffc $c $wide_p $p_top
 }
-rect poly [expr {$c3 - 0.9}] [expr {$mid_y - 0.165}] [expr {$c3 + 0.575}] [expr {$mid_y + 0.165}]
-gate_contact [expr {$c3 - 0.9}] $mid_y
+diff_contact pdiffc 4 $narrow_p $p_top
+
+foreach c {1 3 5 7} {
+    gate_line $c [expr {$n_bottom - 0.13}] [expr {$p_top + 0.13}]
+}
+foreach c {1 7} {
+    poly_contact [column $c] $y_en
+    mcon         [column $c] $y_en
+}
+rect poly [expr {[column 3] - 0.075}] [expr {$y_in - 0.165}] \
+    [expr {[column 5] + 0.075}] [expr {$y_in + 0.165}]
+poly_contact [column 4] $y_in
+mcon         [column 4] $y_in
+
+# ------------------------------------------------------------------------------
+# Output stage
+# ------------------------------------------------------------------------------
+
+diffusion ndiff 10 18 $n_bottom $out_n
+diffusion pdiff 10 18 $wide_p $p_top
+foreach c {10 12 14 16 18} {
+    diff_contact ndiffc $c $n_bottom $out_n
+    diff_contact pdiffc $c $wide_p $p_top
+}
+
+foreach c {11 13 15 17} {
+    gate_line $c [expr {$n_bottom - 0.13}] [expr {$p_top + 0.13}]
+}
+rect poly [expr {[column 11] - 0.075}] [expr {$y_mid - 0.165}] \
+    [expr {[column 17] + 0.075}] [expr {$y_mid + 0.165}]
+poly_contact [column 14] $y_mid
 
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
 
-tap_rail 0 $width 0 psd psc
-tap_rail 0 $width [expr {$ytop - 0.48}] nsd nsc
-rect nwell 0 [expr {$prow - 0.4}] $width [expr {$ytop + 0.11}]
-
-foreach x [list [expr {$c2 + 0.22}] [expr {$c3 - 0.72}] [expr {$c3 + 0.72}]] {
-    rect metal1 [expr {$x - 0.115}] 0.2 [expr {$x + 0.115}] [expr {$nrow + 0.2}]
+foreach c {0 8 10 14 18} {
+    to_vss $c
 }
-foreach x [list [expr {$c1 + 0.22}] [expr {$c2 + 0.22}]] {
-    rect metal1 [expr {$x - 0.115}] [expr {$prow + 1.0}] [expr {$x + 0.115}] [expr {$ytop - 0.2}]
-}
-foreach x [list [expr {$c3 - 0.72}] [expr {$c3 + 0.72}]] {
-    rect metal1 [expr {$x - 0.115}] [expr {$prow + 2.2}] [expr {$x + 0.115}] [expr {$ytop - 0.2}]
+foreach c {0 4 8 10 14 18} {
+    to_vdd $c
 }
 
 # ------------------------------------------------------------------------------
 # Signals
 # ------------------------------------------------------------------------------
 
-# x1 between the stacked nfets
-rect metal1 [expr {$c1 + 0.22}] [expr {$nrow + 0.62}] [expr {$c2 - 0.22}] [expr {$nrow + 0.88}]
+# x1
+foreach c {2 6} {
+    mcon [column $c] $y_x1
+}
+metal_bar $y_x1 [expr {[column 2] - 0.145}] [expr {[column 6] + 0.145}]
 
-# mid to both pfet drains and the output gate
-rect metal1 [expr {$c1 - 0.335}] [expr {$nrow + 0.2}] [expr {$c1 - 0.105}] [expr {$prow + 1.0}]
-rect metal1 [expr {$c2 - 0.335}] [expr {$mid_y - 0.13}] [expr {$c2 - 0.105}] [expr {$prow + 0.5}]
-rect metal1 [expr {$c1 - 0.335}] [expr {$mid_y - 0.13}] [expr {$c3 - 0.755}] [expr {$mid_y + 0.13}]
+# mid, to the output gates
+li_line [column 4] $stack_top [expr {$y_mid + 0.085}]
+foreach c {2 6} {
+    li_line [column $c] [expr {$y_mid - 0.085}] $wide_p
+}
+foreach c {2 4 6 14} {
+    mcon [column $c] $y_mid
+}
+metal_bar $y_mid [expr {[column 2] - 0.145}] [expr {[column 14] + 0.145}]
+
+# wl
+foreach c {12 16} {
+    li_line [column $c] $n_bottom $p_top
+    mcon [column $c] $y_wl
+}
+rect metal1 [expr {[column 12] - 0.145}] 1.04 $width 1.28
+
+# inputs from the left edge
+metal_bar $y_en 0 [column 7]
+metal_bar $y_in 0 [column 4]
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-port in  [expr {$c1 + 0.205}] [expr {$in_y - 0.145}] [expr {$c1 + 0.495}] [expr {$in_y + 0.145}]
-port en  [expr {$c2 + 0.205}] [expr {$in_y - 0.145}] [expr {$c2 + 0.495}] [expr {$in_y + 0.145}]
-port wl  [expr {$c3 - 0.395}] [expr {$nrow + 0.2}] [expr {$c3 + 0.395}] [expr {$prow + 2.3}]
-port vdd 0 [expr {$ytop - 0.48}] $width $ytop
-port vss 0 0 $width 0.48
+pin in  metal1 0 [expr {$y_in - 0.13}] 0.26 [expr {$y_in + 0.13}]
+pin en  metal1 0 [expr {$y_en - 0.13}] 0.26 [expr {$y_en + 0.13}]
+pin wl  metal1 [expr {$width - 0.26}] 1.04 $width 1.28
+pin vdd metal1 0 [expr {$row_height - 0.48}] $width $row_height
+pin vss metal1 0 0 $width 0.48
 
-# ------------------------------------------------------------------------------
-# Output
-# ------------------------------------------------------------------------------
-
-select top cell
-writeall force
-quit -noprompt
+finish $cell

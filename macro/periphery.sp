@@ -4,6 +4,7 @@
 * Everything of the macro but its four column slices, so that a bench can
 * keep the real timing loop and fewer slices.
 
+.include macro/row_decoder.sp
 .include macro/wordline.sp
 .include macro/array_edge.sp
 
