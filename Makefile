@@ -42,17 +42,22 @@ build: build/xschem/bitcell.spice layout
 	$(PYTHON) tools/gen_benches.py --out build/generated/benches
 
 # ------------------------------------------------------------------------------
-# Layout of the timing core
+# Layout of the timing core and the column periphery
 # ------------------------------------------------------------------------------
 # Each script in layout/ draws one cell in Magic and writes its .mag files
-# into build/layout. The replica column places bitcells, so it comes second.
+# into build/layout. The replica column and the column tile place bitcells,
+# and the tile the column periphery leaves, so they come after them.
 
-LAYOUT_CELLS := bitcell replica_column wl_driver sense_amp
+LAYOUT_CELLS := bitcell replica_column wl_driver sense_amp precharge col_mux \
+                write_driver column_tile
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 build/layout/replica_column.mag: build/layout/bitcell.mag
+build/layout/precharge.mag build/layout/col_mux.mag build/layout/write_driver.mag: layout/column_draw.tcl
+build/layout/column_tile.mag: layout/column_draw.tcl build/layout/bitcell.mag \
+    build/layout/precharge.mag build/layout/col_mux.mag build/layout/write_driver.mag
 
 build/layout/%.mag: layout/%.tcl layout/array_draw.tcl layout/gate_draw.tcl
 	@mkdir -p build/layout
@@ -142,17 +147,21 @@ crossings: setup build
 
 WORDS_TT := $(firstword $(wildcard build/signoff/sram/spec/words/tt build/signoff/sram.sim.words/spec/words/tt))
 
-# The layout pictures need the klayout module of the machine's python3.
+# The layout pictures need the klayout module of the machine's python3. The
+# column tile is in no configuration, so Magic writes its GDS for the picture.
 
 plots:
 	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make test first" >&2; exit 1; }
 	$(PYTHON) tools/plot_read.py $(WORDS_TT) doc/plots/read_tt.png
 	$(PYTHON) tools/plot_datasheet.py build/signoff/sram doc/plots
-	$(SIGNOFF) extract signoff/timing_core.toml $(LAYOUT_CELLS)
+	$(SIGNOFF) extract signoff/timing_core.toml bitcell replica_column wl_driver sense_amp
 	python3 tools/plot_layout.py bitcell        doc/plots/layout_bitcell.png
 	python3 tools/plot_layout.py replica_column doc/plots/layout_replica_column.png 260
 	python3 tools/plot_layout.py wl_driver      doc/plots/layout_wl_driver.png
 	python3 tools/plot_layout.py sense_amp      doc/plots/layout_sense_amp.png
+	cd build/layout && printf 'path search .\nload column_tile\ngds write ../extracted/column_tile.gds\nquit -noprompt\n' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) >/dev/null
+	python3 tools/plot_layout.py column_tile    doc/plots/layout_column_tile.png 240
 
 clean:
 	rm -rf build
