@@ -7,14 +7,14 @@
 + sbl sblb wd wdb vdd vss
 
 * read, PMOS passes the level near vdd
-XMR0  sbl  rsel_b0 bl0  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series resistance against 10 fF of amplifier node
-XMR0B sblb rsel_b0 blb0 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
-XMR1  sbl  rsel_b1 bl1  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
-XMR1B sblb rsel_b1 blb1 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
-XMR2  sbl  rsel_b2 bl2  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
-XMR2B sblb rsel_b2 blb2 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
-XMR3  sbl  rsel_b3 bl3  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
-XMR3B sblb rsel_b3 blb3 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMR0
+XMR0  sbl  rsel_b0 bl0  vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ halves the lag of the amplifier input behind its bitline at sense-enable
+XMR0B sblb rsel_b0 blb0 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMR0
+XMR1  sbl  rsel_b1 bl1  vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMR0
+XMR1B sblb rsel_b1 blb1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMR0
+XMR2  sbl  rsel_b2 bl2  vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMR0
+XMR2B sblb rsel_b2 blb2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMR0
+XMR3  sbl  rsel_b3 bl3  vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMR0
+XMR3B sblb rsel_b3 blb3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMR0
 
 * write, NMOS passes the low level
 XMW0  wd  wsel0 bl0  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls the bitline below the cell trip within the write pulse

@@ -20,7 +20,7 @@ snap internal
 # sblb, N1 bl to wd, N2 blb to wdb.
 
 set width   9.68
-set read_w  2.0
+set read_w  4.0
 set write_w 1.5
 
 set x(bl0) 0.72;  set x(blb0) 1.70
@@ -160,8 +160,6 @@ foreach name [array names track] {
 edge_rail 0 $width 0 bottom psd psc
 edge_rail 0 $width $height top nsd nsc
 rect nwell 0 $well $width $height
-
-# sources are the shared nodes, so only the rails' own taps meet them
 
 # ------------------------------------------------------------------------------
 # Ports
