@@ -45,14 +45,14 @@ build: build/xschem/bitcell.spice layout
 # Layout
 # ------------------------------------------------------------------------------
 # Each script in layout/ draws one cell in Magic and writes its .mag files
-# into build/layout. The replica column places bitcells, so it comes after
-# the bitcell, and the row tile places the row cells beside a column of
-# bitcells.
+# into build/layout. The replica column and the tiles place bitcells and
+# leaves, so they come after them.
 
 TIMING_CELLS := bitcell replica_column wl_driver sense_amp
 ROW_CELLS    := address_inverter predecode_clock predecode_line row_and row_nand
-COLUMN_CELLS := se_buffer dout_latch
-LAYOUT_CELLS := $(TIMING_CELLS) $(ROW_CELLS) $(COLUMN_CELLS) row_tile
+COLUMN_CELLS := precharge col_mux write_driver se_buffer dout_latch
+TILES        := row_tile column_tile
+LAYOUT_CELLS := $(TIMING_CELLS) $(ROW_CELLS) $(COLUMN_CELLS) $(TILES)
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
@@ -60,6 +60,9 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
 build/layout/replica_column.mag: build/layout/bitcell.mag
 build/layout/row_tile.mag: build/layout/bitcell.mag build/layout/wl_driver.mag \
     $(ROW_CELLS:%=build/layout/%.mag)
+build/layout/precharge.mag build/layout/col_mux.mag build/layout/write_driver.mag: layout/column_draw.tcl
+build/layout/column_tile.mag: layout/column_draw.tcl build/layout/bitcell.mag \
+    $(COLUMN_CELLS:%=build/layout/%.mag) build/layout/sense_amp.mag
 
 build/layout/%.mag: layout/%.tcl layout/array_draw.tcl layout/gate_draw.tcl layout/decode_draw.tcl
 	@mkdir -p build/layout
@@ -149,7 +152,8 @@ crossings: setup build
 
 WORDS_TT := $(firstword $(wildcard build/signoff/sram/spec/words/tt build/signoff/sram.sim.words/spec/words/tt))
 
-# The layout pictures need the klayout module of the machine's python3.
+# The layout pictures need the klayout module of the machine's python3. The
+# column tile is in no configuration, so Magic writes its GDS for the picture.
 
 plots:
 	@test -n "$(WORDS_TT)" || { echo "no words run at tt in build/; run make test first" >&2; exit 1; }
@@ -160,6 +164,9 @@ plots:
 	python3 tools/plot_layout.py replica_column doc/plots/layout_replica_column.png 260
 	python3 tools/plot_layout.py wl_driver      doc/plots/layout_wl_driver.png
 	python3 tools/plot_layout.py sense_amp      doc/plots/layout_sense_amp.png
+	cd build/layout && printf 'path search .\nload column_tile\ngds write ../extracted/column_tile.gds\nquit -noprompt\n' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) >/dev/null
+	python3 tools/plot_layout.py column_tile    doc/plots/layout_column_tile.png 240
 
 clean:
 	rm -rf build
