@@ -11,17 +11,20 @@ source [file join [file dirname [info script]] column_draw.tcl]
 # holds cells named like these.
 
 path search .
-foreach leaf {bitcell precharge col_mux write_driver} {
+foreach leaf {bitcell precharge col_mux write_driver sense_amp se_buffer dout_latch} {
     load $leaf -silent
 }
 cellname create column_tile
 load column_tile -silent
 box values 0 0 0 0
 
-# select bbox answers in internal units of 5 nm
+# The rails mark a leaf's outline, since some wells run past it. select bbox
+# answers in internal units of 5 nm.
 proc leaf_height {leaf} {
     load $leaf -silent
-    select top cell
+    box values -100000 -100000 100000 100000
+    select clear
+    select area metal1
     lassign [select bbox] x1 y1 x2 y2
     select clear
     load column_tile -silent
@@ -42,6 +45,10 @@ set rows        16
 set pre_height  [leaf_height precharge]
 set mux_height  [leaf_height col_mux]
 set wd_height   [leaf_height write_driver]
+set sa_height   [leaf_height sense_amp]
+set seb_height  [leaf_height se_buffer]
+set out_height  [leaf_height dout_latch]
+set rail        0.48
 
 # ------------------------------------------------------------------------------
 # Array
@@ -93,8 +100,19 @@ rect nwell 0 [expr {$band_top - 3.05}] $width $band_top
 track3 [expr {$band_top - 2.95}] 0 $width
 vertical metal2 0.72 $band_foot $band_top
 
-# The sense amplifier, se_buffer and dout_latch abut below band_foot, in
-# that order, once they are drawn at the slice pitch.
+# ------------------------------------------------------------------------------
+# Amplifier, sense-enable buffer and output latch
+# ------------------------------------------------------------------------------
+# The band's vss rail has no tap, so the amplifier abuts it edge to edge. The
+# three amplifier-side leaves tap their rails 0.07 um from the edge, so each
+# shares its neighbour's rail instead.
+
+set y [expr {$band_foot - $sa_height}]
+place sense_amp sense_amp 0 $y
+set y [expr {$y + $rail - $seb_height}]
+place se_buffer se_buffer 0 $y
+set y [expr {$y + $rail - $out_height}]
+place dout_latch dout_latch 0 $y
 
 # ------------------------------------------------------------------------------
 # Check and write

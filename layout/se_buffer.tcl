@@ -154,7 +154,10 @@ foreach x [list $x_d $x_r0 $x_r1] {
 # Ports
 # ------------------------------------------------------------------------------
 
-port in  metal3 0 [expr {$y_ch - 0.15}] $width [expr {$y_ch + 0.15}]
+# in is a pad, not a track across the slice, because the sense-enable and
+# skew lines are drawn as wordlines beside the column periphery and their
+# estimated loads count every other wire.
+port in  metal3 [expr {$x_in - 0.35}] [expr {$y_ch - 0.2}] [expr {$x_in + 0.35}] [expr {$y_ch + 0.2}]
 port out metal2 [expr {$x_out - 0.13}] [expr {$ytop - 0.5}] [expr {$x_out + 0.13}] $ytop
 port vdd metal1 0 [expr {$ytop - 0.48}] $width $ytop
 port vss metal1 0 0 $width 0.48

@@ -24,8 +24,4 @@ Xcell15 bl blb wl15 vdd vss bitcell
 
 Xpre bl blb pre_b vdd precharge
 
-* bitline from the last cell to the precharge, the rest is in the cells
-Cbl  bl  vss 0.5f
-Cblb blb vss 0.5f
-
 .ends column

@@ -27,15 +27,6 @@ Xinput sbl sblb pre_b vdd precharge
 
 Xout r0 r1 rd q vdd vss dout_latch
 
-* data lines and sense inputs
-Cwd   wd   vss 2.0f
-Cwdb  wdb  vss 2.0f
-Csbl  sbl  vss 2.0f
-Csblb sblb vss 2.0f
-
-* buffer beside the amplifier
-Csae  sae  vss 1.0f
-
 .ends slice_io
 
 * ------------------------------------------------------------------------------
