@@ -164,9 +164,12 @@ plots:
 	python3 tools/plot_layout.py replica_column doc/plots/layout_replica_column.png 260
 	python3 tools/plot_layout.py wl_driver      doc/plots/layout_wl_driver.png
 	python3 tools/plot_layout.py sense_amp      doc/plots/layout_sense_amp.png
-	cd build/layout && printf 'path search .\nload column_tile\ngds write ../extracted/column_tile.gds\nquit -noprompt\n' \
-	    | magic -dnull -noconsole -rcfile $(MAGICRC) >/dev/null
+	for tile in $(TILES); do \
+	    (cd build/layout && printf "path search .\nload $$tile\ngds write ../extracted/$$tile.gds\nquit -noprompt\n" \
+	        | magic -dnull -noconsole -rcfile $(MAGICRC) >/dev/null) || exit 1; \
+	done
 	python3 tools/plot_layout.py column_tile    doc/plots/layout_column_tile.png 240
+	python3 tools/plot_layout.py row_tile       doc/plots/layout_row_tile.png 480
 
 clean:
 	rm -rf build

@@ -423,6 +423,132 @@ bench at tt, commit d6d45cb), and the smallest latch differential of the
 interleave bench at sf_hot fell from 83.7 to 78.7 mV, with the input pair's
 extra junctions on the amplifier's input.
 
+1.30 Stacked leaves and their rail taps
+---------------------------------------
+
+The shared rail drawing (``tap_rail`` in layout/gate_draw.tcl) sets its tap
+0.07 um inside the rail's outer edge. Two leaves stacked edge to edge then
+leave their taps 0.14 um apart against the 0.27 um of diff/tap.3, and the
+first stack of sense_amp on se_buffer failed DRC with two errors. Each group
+of leaves now meets its neighbour in one of three ways. The column leaves
+(precharge, col_mux, write_driver) draw their taps 0.20 um inside the shared
+edge, so they abut edge to edge. The amplifier-side leaves (sense_amp,
+se_buffer, dout_latch) share one rail, the upper leaf placed 0.48 um into
+the lower one. The row leaves run their taps to the row edges, so mirrored
+rows merge them. The precharge's vss rail carries no tap, since the array's
+row 0 taps that rail.
+
+The column tile first placed the amplifier-side leaves from their bounding
+boxes, and the wells that run 0.11 um past se_buffer's and sense_amp's rails
+shifted the shared rails by that much. Magic reported a tap partly
+overlapping between subcells. The tile now takes each leaf's height from its
+rails.
+
+1.31 Sense amplifier at the slice pitch
+---------------------------------------
+
+The amplifier was redrawn from 10.4 to 9.68 um wide (9.68 by 11.00 um) with
+its sizes, its D A B B A D input row and its equal inner-node tracks kept.
+In the first redrawing, se ran up the right edge beside the gate wire of
+r1's inverter, and the extraction gave sb 0.179 fF to se against 0.136 fF
+for sa, and blb 0.101 fF against 0.068 fF for bl. The hazard bench's flip
+point at tt moved from +1.31 mV (the amplifier drawn at 10.4 um) to
++6.75 mV. se now climbs the cell's axis on metal3 from the pass gates' li to
+one foot-gate contact on the axis, and bl and blb drop to metal3 1.4 um each
+side of it. The coupling to se is then equal within 1 % on each pair (sa
+0.244 and sb 0.247 fF, bl and blb 0.532 fF each), and the flip point sits
+at -4.74 mV (hazard bench at tt). The imbalances that remain were present
+before the change and were not traced further: sb 0.959 fF to the tail
+against 0.844 fF for sa, sb 0.686 fF to vdd against 0.607 fF, r1 0.144 fF to
+se against 0.038 fF for r0, and the d track 0.091 fF to sa against 0.037 fF
+to sb. A metal1 riser on the axis made the imbalance worse (0.473 against
+0.293 fF), because the metal1 gate stubs beside the axis are not mirror
+images.
+
+The locked offset row on the extracted amplifier gives a sigma of 8.49 mV
+over 40 samples at tt (timing-core configuration), against 10.52 mV for the
+amplifier drawn at 10.4 um.
+
+1.32 Sense-enable buffer input drawn as a track
+-----------------------------------------------
+
+se_buffer was first drawn with its input as a metal3 track across the
+slice's full width, and with it extracted the words bench at tt gave the
+wordline at 78 % of vdd at sense-enable and load_match_se 1.14 (the other
+leaves of the column side from their schematics). The sense-enable and skew
+lines are modelled as wordlines whose estimated load counts every wire, so
+the track added its capacitance twice. The input is now a pad on metal3;
+the lines themselves are drawn beside the column periphery with the matched
+loads.
+
+With the pad, the extracted buffer still brought sense-enable at the far
+slice 23 ps later at code 1 (trim bench at tt, 746.8 against 770.1 ps from
+cki), from the drawn wire on mid and on the amplifier's se net, whose
+estimate of 1 fF had covered less than the drawn net. The wordline kill,
+which does not pass the buffer, then began before sense-enable, and the
+words bench at tt gave 89.5 % at sense-enable, with 82 % at ff_hot. The
+buffer's input nfet went from 1.26 to 1.68 um and its output pfet from 4.0
+to 5.5 um, which gave 755.4 ps (trim bench at tt).
+
+1.33 Read mux and the amplifier's input (R41)
+---------------------------------------------
+
+At sense-enable at tt the amplifier's input lagged its bitline by 181 mV on
+the falling side. The read mux pfets went from 2.0 to 4.0 um, which halved
+the lag. The figures below come from a probe copy of the energy bench at tt
+(last read, sense-enable at 71.19 ns, slice 0, column 1 selected), with the
+column-side leaves from their schematics. The energy total is the energy
+bench's own figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 14 26
+
+   * - Read mux
+     - Bitline pair
+     - Amplifier input
+     - Lag
+     - Unselected bl2, read energy
+   * - 2.0 um
+     - 1.806 / 1.375 V (431 mV)
+     - 1.850 / 1.556 V (294 mV)
+     - 181 mV
+     - 1.020 V (lowest 0.781 V), 4.257 pJ
+   * - 4.0 um (kept)
+     - 1.811 / 1.465 V (345 mV)
+     - 1.832 / 1.557 V (275 mV)
+     - 92 mV
+     - 1.058 V (lowest 0.828 V), 4.311 pJ
+
+The wider mux adds junction to every bitline, so the pair itself develops
+less, and the differential at the amplifier hardly changes. Two other sizes
+were tried and not kept. A 4.0 um mux with the sense-line estimate halved to
+1 fF gave a 90 mV lag at the same energy, and the drawn sense line (about
+5.7 fF, most of it in col_mux) does not support a smaller load. Amplifier
+pass gates of 3.0 um with the 2.0 um mux gave a 222 mV lag, because the
+sense-enable edge kicked sbl up to 1.90 V through the larger gates.
+
+1.34 Wordline driver at the row pitch
+-------------------------------------
+
+wl_driver was redrawn one row tall (9.24 by 4.62 um) with its sizes kept as
+fingers. With it and the drawn decoder leaves extracted, and every other new
+leaf from its schematic, the words bench at tt gave load_match_dwl 0.912 and
+load_match_se 0.906 (1.042 and 1.031 before), wl_fall 57.6 ps (48.5 ps) and
+access 1.395 ns (1.320 ns). The driver alone took load_match_dwl to 0.929;
+its in and en wires carry about 1.2 fF against 0.5 fF before, and its mid
+and wl diffusions grew by about 0.6 um2 each. The extracted decoder adds
+about 50 ps to the access and to sense-enable.
+
+The leaves met smaller slips on the way, each fixed before it was kept:
+poly contacts too close to p-diffusion in row_and and the column leaves
+(licon.9 with psdm), the nwell 0.26 um from the stacked nfets of
+predecode_clock, a metal3 jog of two predecoded clocks at one height in the
+row tile (a short of pclk0 to pclk1), a tap sliver between predecoder rows,
+nwell notches between leaves, and a kill line run past row 0 over the
+risers of pclk0 and pclk2, which DRC cannot see and the tile's extraction
+found.
+
 2. Read energy
 ==============
 

@@ -67,10 +67,10 @@ units internal
 snap internal
 
 set width  9.68
-set ytop   5.8
+set ytop   6.85
 set nrow   0.78
-set prow   3.0
-set y_ch   2.49
+set prow   3.3
+set y_ch   2.80
 
 set c1     5.3
 set c2     8.0
@@ -90,18 +90,18 @@ set x_out  8.96
 # stage is split into two columns whose halves LVS merges back into XN2 and
 # XP2.
 
-device mn1  nfet 1.26 0.15 $c1                 [expr {$nrow + 0.63}]
+device mn1  nfet 1.68 0.15 $c1                 [expr {$nrow + 0.84}]
 device mn2a nfet 0.5  0.15 [expr {$c2 - 0.5}]  [expr {$nrow + 0.25}]
 device mn2b nfet 0.5  0.15 [expr {$c2 + 0.5}]  [expr {$nrow + 0.25}]
 device mp1  pfet 0.64 0.15 $c1                 [expr {$prow + 0.32}]
-device mp2a pfet 2.0  0.15 [expr {$c2 - 0.5}]  [expr {$prow + 1.0}]
-device mp2b pfet 2.0  0.15 [expr {$c2 + 0.5}]  [expr {$prow + 1.0}]
+device mp2a pfet 2.75 0.15 [expr {$c2 - 0.5}]  [expr {$prow + 1.375}]
+device mp2b pfet 2.75 0.15 [expr {$c2 + 0.5}]  [expr {$prow + 1.375}]
 
 # ------------------------------------------------------------------------------
 # Gates
 # ------------------------------------------------------------------------------
 
-rect poly [expr {$c1 - 0.075}] [expr {$nrow + 1.31}] [expr {$c1 + 0.075}] [expr {$prow - 0.05}]
+rect poly [expr {$c1 - 0.075}] [expr {$nrow + 1.73}] [expr {$c1 + 0.075}] [expr {$prow - 0.05}]
 rect poly $x_in [expr {$y_ch - 0.165}] [expr {$c1 + 0.075}] [expr {$y_ch + 0.165}]
 gate_contact $x_in $y_ch
 

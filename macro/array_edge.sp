@@ -8,7 +8,7 @@
 .subckt array_edge dwl0 dwl1 dwl2 dwl3 dbl trim1 trim0 pre_b vdd vss
 
 * ------------------------------------------------------------------------------
-* Dummy row, two cells a slice and two more toward the far end
+* Dummy row, two cells a slice and four more toward the far end
 * ------------------------------------------------------------------------------
 
 Xdummy0 dummy_bl0 dummy_blb0 dwl0 vdd vss bitcell
@@ -21,6 +21,8 @@ Xdummy6 dummy_bl6 dummy_blb6 dwl3 vdd vss bitcell
 Xdummy7 dummy_bl7 dummy_blb7 dwl3 vdd vss bitcell
 Xdummy8 dummy_bl8 dummy_blb8 dwl3 vdd vss bitcell
 Xdummy9 dummy_bl9 dummy_blb9 dwl2 vdd vss bitcell
+Xdummy10 dummy_bl10 dummy_blb10 dwl3 vdd vss bitcell
+Xdummy11 dummy_bl11 dummy_blb11 dwl1 vdd vss bitcell
 
 * ------------------------------------------------------------------------------
 * Replica column

@@ -231,15 +231,12 @@ def deck(name, schedules, period, cycles=None):
         saved += [f"v({node})" for node in TIMING_PROBES.values()]
         saved += [f"v({node})" for node in COLUMN_PROBES.values()]
     lines += wrap(".save", saved) + [""]
-    if name in ("words", "quick", "interleave"):
-        # Sense-enable moved by up to 35 ps from read to read at the default
-        # tolerance, which is 350 mV of bitline. Device bypass took a fifth
-        # off the words run at tt and moved no figure by more than 1.3 %.
-        lines += [f".option reltol={RELTOL} bypass=1", ""]
-    else:
-        # Quarter 1 at tt read right with and without bypass, in 7.5 against
-        # 9.0 minutes.
-        lines += [".option bypass=1", ""]
+    # Sense-enable moved by up to 35 ps from read to read at the default
+    # tolerance, which is 350 mV of bitline. With the drawn periphery the
+    # pattern deck read every word of quarter 1 wrong at the default tolerance
+    # and every word right at this one. Device bypass took a fifth off the
+    # words run at tt and moved no figure by more than 1.3 %.
+    lines += [f".option reltol={RELTOL} bypass=1", ""]
     lines += [".control",
               "set num_threads=1",
               f"tran {MAX_STEP} {ns(stop)} 0 {MAX_STEP}",
