@@ -592,25 +592,47 @@ attempts to reduce it are recorded in the design notes, section 2, and the
 three attempts that the sign-off reads as the row's records, each with its
 split against the floors and the 2.65 pJ budget, in doc/energy.
 
-9. Timing core layout
-=====================
+9. Layout
+=========
 
-The bitcell, the replica column, the wordline driver and the sense amplifier
-are drawn by Magic Tcl scripts under the kit's ordinary logic rules and pass
-`signoff run signoff/timing_core.toml`: zero DRC errors, an LVS match on each
-cell, and an offset sigma of 10.5 mV over 40 samples of the extracted sense
-amplifier alone (tt, the one corner that the configuration's table lists). The cells and their areas are listed below.
+Every leaf of the macro except the control is drawn by a Magic Tcl script
+under the kit's ordinary logic rules. The timing core (bitcell, replica
+column, wordline driver and sense amplifier) passes
+`signoff run signoff/timing_core.toml`, and the column and row periphery
+leaves pass `signoff run signoff/periphery.toml`: zero DRC errors, an LVS match
+and an extraction of each. Every drawn leaf is simulated from its extracted
+layout in every bench of the macro. The control is still simulated from its
+schematic. The leaves are listed below with the areas that the sign-off
+reports, which include wells that run past a leaf's outline.
 
-==============  ===========  =========================================================
-Cell            Area (um2)   Layout
-==============  ===========  =========================================================
-bitcell         13.7         2.42 x 4.62 um pitch, doc/plots/layout_bitcell.png
-replica_column  631          nine replica cells and 16 held-off cells,
-                             doc/plots/layout_replica_column.png
-wl_driver       33.5         doc/plots/layout_wl_driver.png
-sense_amp       115          common-centroid input pair (D A B B A D),
-                             doc/plots/layout_sense_amp.png
-==============  ===========  =========================================================
+================  ===========  ======================  =========================================
+Leaf              Area (um2)   Outline (um)            Placement
+================  ===========  ======================  =========================================
+bitcell           13.7         2.42 x 4.62             array pitch
+replica_column    @RC@          7.7 x 81.8              far end of the wordlines
+wl_driver         @WL@         9.24 x 4.62             one a row, and its four copies
+row_and           23.8         4.84 x 4.62             one a row, beside wl_driver
+predecode_line    23.8         4.84 x 4.62             below row 0
+predecode_clock   32.5         6.60 x 4.62             below row 0
+row_nand          15.2         3.08 x 4.62             below row 0, the dummy clock's loads
+address_inverter  10.8         2.20 x 4.62             below row 0
+precharge         9.2          2.42 x 3.80             one a column, and one at the amplifier
+col_mux           155          9.68 x 16.02            one a slice
+write_driver      70.7         9.68 x 7.30             one a slice
+sense_amp         @SA@         9.68 x 11.00            one a slice, D A B B A D input row
+se_buffer         67.9         9.68 x 6.85             one a slice, and four on the skew line
+dout_latch        142          9.68 x 14.50            one a slice
+================  ===========  ======================  =========================================
+
+Two tile scripts place the leaves at the array's pitches by abutment, and each
+is DRC-clean under the kit's rules (Magic and the kit's KLayout deck, through a
+configuration that lists the tiles for DRC alone). The column tile
+(doc/plots/layout_column_tile.png) stands one slice's periphery under four
+columns of sixteen bitcells, 9.68 um wide and 136.3 um tall, of which the
+periphery takes 62.4 um. The row tile (doc/plots/layout_row_tile.png) places
+sixteen rows of row_and and wl_driver against two columns of bitcells, with
+the predecoders below row 0, 25.0 um wide and 101.6 um tall. The control, the
+matched-load tracks and the assembled top are not drawn yet.
 
 10. Rows not met
 ================

@@ -549,6 +549,57 @@ nwell notches between leaves, and a kill line run past row 0 over the
 risers of pclk0 and pclk2, which DRC cannot see and the tile's extraction
 found.
 
+1.35 Matched loads with the drawn periphery
+-------------------------------------------
+
+With every drawn leaf extracted (words bench at every corner, the sense-enable
+wire at 2.2 fF and the skew wire at 3.4 fF a segment, ten dummy-row cells),
+the wordline stood at 82 % of vdd at sense-enable at ff_hot and 89.5 % at tt,
+load_match_dwl fell to 0.86 at ff_hot and fs_cold, and dv_latch to 47 mV at
+ff_hot. The drawn decoder and wordline driver slowed a row's wordline, and the
+extracted sense-enable buffer slowed sense-enable behind the kill (1.32). The
+buffer was resized (1.32), the skew wire went to 1.4 fF a segment so that the
+row clock leads by the decoder's extra delay, and the sense-enable wire to
+1.4 fF, counting the drawn buffers' input against it. An eleventh dummy-row
+cell gave load_match_dwl 0.885 to 0.944, and a twelfth is kept. The runs at
+the eleven-cell step gave, at tt, ss_cold, ff_hot, sf_hot and fs_cold, the
+wordline at 97.7, 97.6, 93.3, 94.5 and 99.1 % at sense-enable, dv_latch 95.7,
+112.7, 64.5, 79.2 and 113.1 mV, and load_match_se 1.108, 0.942, 1.102, 1.128
+and 0.923.
+
+load_match_se cannot be brought inside 0.9 to 1.1 at every corner by the
+estimated wire alone. The sense-enable wire in macro/ is a fixed capacitance,
+while a row's wire is extracted in its cells and moves with the capacitance
+corner, so the ratio spreads by about 20 % over the corners. A lighter
+sense-enable wire (1.9 fF with the skew at 1.7 fF) gave 1.087 to 1.137, and
+2.2 fF with the skew at 2.2 fF gave 1.116 to 1.158. The row stays pending
+until the sense-enable track is drawn with the matched loads. wl_fall stays
+pending at ss_cold and fs_cold with the figures of the sign-off run.
+
+The pattern deck ran at ngspice's default tolerance. With the drawn
+periphery, quarter 1 at tt read all 128 bits wrong at 1e-3 and all right at
+3e-4, the tolerance of the other read benches (pattern bench at tt, quarter 1,
+on the sources of commit 885e09a with the tolerance the only difference). The default tolerance's time-step error is that of 1.29, so the
+pattern deck now runs at 3e-4 too.
+
+1.36 Sign-off run of the drawn periphery
+----------------------------------------
+
+The CI run of commit 885e09a on eight cores, in a fresh clone with an empty
+HOME, took 50 minutes and failed. periphery and timing_core passed (SIGNOFF
+PASS; offset sigma of the extracted amplifier within its limit, precharge
+restore met at ss_cold). sram failed on four items. One offset sample
+(ff_hot, sample 22) found no flip point within +-120 mV. load_match_se ran
+from 0.948 (ss_cold) to 1.139 (fs_cold), and wl_fall reached 67.2 ps at
+ss_cold and 63.4 ps at fs_cold. Read energy rose to 5.01 pJ at tt. The
+planted equalizer fault was no longer caught by model_error, and the riser
+fault, listed as a miss, was now caught. Every other row held, with 0 wrong
+bits in words, interleave and pattern at every corner it runs, the wordline
+at 93.6 % or more at sense-enable and dv_latch 68.9 mV or more. The offset
+sample, the equalizer fault and the energy rise are not traced yet. The
+pending list was brought to these findings after the run, and no run of the
+whole CI was made after that change.
+
 2. Read energy
 ==============
 

@@ -405,14 +405,19 @@ or the views name the later work that covers them.
      - medium
      - The read mux and the amplifier's input load sized together with the
        drawn column periphery.
-     - Later work: the drawn column periphery, words and energy benches
+     - Read mux at 4.0 um, which halved the lag at tt from 181 to 92 mV
+       (probe of the energy bench at tt, design notes 1.33); words and
+       energy benches with the drawn column leaves extracted
    * - R42
      - wl_driver, sense_amp and the replica column do not fit the row and
        slice pitches.
      - medium
      - Both cells redrawn at the pitches, the replica column's extra height
        beside the column periphery.
-     - Later work: the drawn periphery, DRC and LVS of each tile
+     - wl_driver redrawn at 9.24 x 4.62 um and sense_amp at 9.68 x 11.00 um,
+       DRC and LVS in ``signoff/timing_core.toml``; the column and row tiles
+       DRC-clean (design notes 1.30, 1.31, 1.34); the replica column's extra
+       height is placed with the top
    * - R43
      - No bench measures the data setup time behind the delayed data inputs,
        and the datasheet gives no setup, hold or minimum period.

@@ -15,9 +15,10 @@ by further copies of the wordline driver, each into a wordline's load and
 through the same small buffer, so the bitline differential at sense-enable is
 set by the replica alone. On reads the bitline precharge restarts from
 sense-enable at the far slice. The amplifier's input pair has a precharge of
-its own, so reads and writes may follow each other in any order. The timing core (bitcell, replica
-column, wordline driver and sense amplifier) is drawn in Magic and simulated
-from its extracted layout in every bench of the macro.
+its own, so reads and writes may follow each other in any order. Every leaf
+but the control (the timing core, the row decoder and the column periphery)
+is drawn in Magic at the array's pitches and simulated from its extracted
+layout in every bench of the macro.
 
 ## 1. Block diagram
 
@@ -32,7 +33,7 @@ from its extracted layout in every bench of the macro.
         +--+---------+---------+---+
            | det     | skew    | cki, wl_en
      +-----v----+ +--v------+ +v-------------+       +--------------------+
-     | wl_driver| |wl_driver| | row_decoder  | wl    | 16 x 16 bitcells   |
+     | wl_driver| |wl_driver| | row decoder  | wl    | 16 x 16 bitcells   |
      | (se)     | | (rclk)  |-> + 16 wl_dr. |------>| 4 column slices    |
      +-----+----+ +---------+ +--------------+       +---------+----------+
            | se                                                |
@@ -178,7 +179,7 @@ The make targets are listed below.
 |---|---|
 | `make main` | Installs the Python packages in a virtual environment under build/, netlists the bitcell, draws the timing core, and writes and reads three words at typical, printing the words read, access and dV (about 3.5 minutes on one core) |
 | `make test` | Installs, builds, runs the Python tests and then `signoff run` on every configuration in `signoff/`, as CI does |
-| `make layout` | Draws the timing core into build/layout with Magic |
+| `make layout` | Draws every drawn leaf and the two tiles into build/layout with Magic |
 | `make energy-split` | Runs the energy bench at tt with each part of the macro on a supply of its own (outside CI) |
 | `make crossings` | Runs each block's shortest bench at the corners where the ranges cross (outside CI) |
 | `make plots` | Draws the datasheet plots from the last sign-off run and the layout pictures |
@@ -191,7 +192,7 @@ The folders of the repository are listed below.
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells, one a file: the bitcell schematic (xschem) and hand-written SPICE for the rest |
-| layout/ | Magic Tcl scripts of the timing core: bitcell, replica column, wordline driver and sense amplifier |
+| layout/ | Magic Tcl scripts, one a drawn leaf, and the column and row tiles |
 | macro/ | Hand-written column, slice, wordline, array edge, periphery and top level, with the wire that lies outside drawn cells |
 | benches/ | ngspice testbenches and their Python read-out; the trim search's cocotb bench and reset test in benches/logic |
 | model/ | Python model of the differential at sense-enable and the read-failure probability, with its decks |
