@@ -603,14 +603,16 @@ leaves pass `signoff run signoff/periphery.toml`: zero DRC errors, an LVS match
 and an extraction of each. Every drawn leaf is simulated from its extracted
 layout in every bench of the macro. The control is still simulated from its
 schematic. The leaves are listed below with the areas that the sign-off
-reports, which include wells that run past a leaf's outline.
+reports in the CI run of commit 885e09a (eight cores), which include wells
+that run past a leaf's outline. The extracted amplifier's offset sigma in the
+same run is 8.57 mV over 40 samples at tt.
 
 ================  ===========  ======================  =========================================
 Leaf              Area (um2)   Outline (um)            Placement
 ================  ===========  ======================  =========================================
 bitcell           13.7         2.42 x 4.62             array pitch
-replica_column    @RC@          7.7 x 81.8              far end of the wordlines
-wl_driver         @WL@         9.24 x 4.62             one a row, and its four copies
+replica_column    631          7.7 x 81.8              far end of the wordlines
+wl_driver         45.5         9.24 x 4.62             one a row, and its four copies
 row_and           23.8         4.84 x 4.62             one a row, beside wl_driver
 predecode_line    23.8         4.84 x 4.62             below row 0
 predecode_clock   32.5         6.60 x 4.62             below row 0
@@ -619,7 +621,7 @@ address_inverter  10.8         2.20 x 4.62             below row 0
 precharge         9.2          2.42 x 3.80             one a column, and one at the amplifier
 col_mux           155          9.68 x 16.02            one a slice
 write_driver      70.7         9.68 x 7.30             one a slice
-sense_amp         @SA@         9.68 x 11.00            one a slice, D A B B A D input row
+sense_amp         108          9.68 x 11.00            one a slice, D A B B A D input row
 se_buffer         67.9         9.68 x 6.85             one a slice, and four on the skew line
 dout_latch        142          9.68 x 14.50            one a slice
 ================  ===========  ======================  =========================================
@@ -629,7 +631,8 @@ is DRC-clean under the kit's rules (Magic and the kit's KLayout deck, through a
 configuration that lists the tiles for DRC alone). The column tile
 (doc/plots/layout_column_tile.png) stands one slice's periphery under four
 columns of sixteen bitcells, 9.68 um wide and 136.3 um tall, of which the
-periphery takes 62.4 um. The row tile (doc/plots/layout_row_tile.png) places
+periphery takes 62.4 um (both tiles' sizes from their bounding boxes in
+Magic). The row tile (doc/plots/layout_row_tile.png) places
 sixteen rows of row_and and wl_driver against two columns of bitcells, with
 the predecoders below row 0, 25.0 um wide and 101.6 um tall. The control, the
 matched-load tracks and the assembled top are not drawn yet.
@@ -649,19 +652,31 @@ The rows below are not met and stand in signoff/pending with their reasons.
      - Reason
    * - Read energy per access, tt
      - 2.0 pJ max
-     - 4.21 pJ (4.26 pJ on the present design)
+     - 4.21 pJ (5.01 pJ with the drawn periphery)
      - Out of reach in this architecture, recorded by the sign-off with
        three attempts as its records; the parts' floors add to about
-       2.4 pJ (design notes, section 2).
+       2.4 pJ (design notes, section 2). The rise with the drawn
+       periphery is not yet split by block.
    * - Wordline fall after sense-enable, latest read
      - 60 ps max
-     - 63.7 ps at ss_cold, 60.4 ps at fs_cold
+     - 67.2 ps at ss_cold, 63.4 ps at fs_cold
      - A later kill leaves the wordline below 90 % at sense-enable at
        ff_hot (design notes, 1.26). The skew stage matched to the sense
        path is the planned repair.
+   * - Sense-enable rise over a row's, worst read
+     - 0.9 to 1.1
+     - 0.948 (ss_cold) to 1.139 (fs_cold)
+     - The sense-enable wire is still an estimate while a row's wire is
+       extracted (design notes, 1.35). The drawn sense-enable track of
+       the matched loads replaces it.
+   * - Sense-amplifier offset sigma, 40 samples
+     - 15 mV max
+     - no value at ff_hot
+     - One sample at ff_hot found no flip point within +-120 mV with the
+       drawn column leaves; not traced yet (design notes, 1.36).
 
-One planted fault is a listed miss rather than a row: a dummy-wordline riser
-drawn on poly slows every code together, so the sense-enable span at tt stays
-above the 1.6 limit and se_span does not catch it. A second layout slip,
-which ties two replica rows to their rails, brings the span to 1.16 and is
-caught.
+Every figure in this table comes from the CI run of commit 885e09a on eight
+cores. The planted equalizer fault is a listed miss in that run: left on
+through the read, it no longer takes model_error past its limit at any
+corner, and the cause is not traced. The dummy-wordline riser drawn on poly,
+which was a listed miss before, is caught in that run.

@@ -466,8 +466,9 @@ to sb. A metal1 riser on the axis made the imbalance worse (0.473 against
 images.
 
 The locked offset row on the extracted amplifier gives a sigma of 8.49 mV
-over 40 samples at tt (timing-core configuration), against 10.52 mV for the
-amplifier drawn at 10.4 um.
+over 40 samples at tt (timing-core configuration, run while drawing) and
+8.57 mV in the CI run of commit 885e09a, against 10.52 mV for the amplifier
+drawn at 10.4 um.
 
 1.32 Sense-enable buffer input drawn as a track
 -----------------------------------------------
@@ -561,8 +562,9 @@ extracted sense-enable buffer slowed sense-enable behind the kill (1.32). The
 buffer was resized (1.32), the skew wire went to 1.4 fF a segment so that the
 row clock leads by the decoder's extra delay, and the sense-enable wire to
 1.4 fF, counting the drawn buffers' input against it. An eleventh dummy-row
-cell gave load_match_dwl 0.885 to 0.944, and a twelfth is kept. The runs at
-the eleven-cell step gave, at tt, ss_cold, ff_hot, sf_hot and fs_cold, the
+cell gave load_match_dwl 0.885 to 0.944, and a twelfth is kept (0.913 to
+1.073 in the CI run of commit 885e09a). The words runs at the eleven-cell
+step, on the working tree between commits 9a55f31 and 885e09a, gave, at tt, ss_cold, ff_hot, sf_hot and fs_cold, the
 wordline at 97.7, 97.6, 93.3, 94.5 and 99.1 % at sense-enable, dv_latch 95.7,
 112.7, 64.5, 79.2 and 113.1 mV, and load_match_se 1.108, 0.942, 1.102, 1.128
 and 0.923.
@@ -571,8 +573,10 @@ load_match_se cannot be brought inside 0.9 to 1.1 at every corner by the
 estimated wire alone. The sense-enable wire in macro/ is a fixed capacitance,
 while a row's wire is extracted in its cells and moves with the capacitance
 corner, so the ratio spreads by about 20 % over the corners. A lighter
-sense-enable wire (1.9 fF with the skew at 1.7 fF) gave 1.087 to 1.137, and
-2.2 fF with the skew at 2.2 fF gave 1.116 to 1.158. The row stays pending
+sense-enable wire (1.9 fF with the skew at 1.7 fF) gave 1.087 to 1.137 at
+tt, ff_hot and fs_cold, and 2.2 fF with the skew at 2.2 fF gave 1.116 to
+1.158 at tt, ff_hot and sf_hot. The cause of the spread given here is a
+reading of the netlists, not a checked one. The row stays pending
 until the sense-enable track is drawn with the matched loads. wl_fall stays
 pending at ss_cold and fs_cold with the figures of the sign-off run.
 
@@ -588,7 +592,7 @@ pattern deck now runs at 3e-4 too.
 The CI run of commit 885e09a on eight cores, in a fresh clone with an empty
 HOME, took 50 minutes and failed. periphery and timing_core passed (SIGNOFF
 PASS; offset sigma of the extracted amplifier within its limit, precharge
-restore met at ss_cold). sram failed on four items. One offset sample
+restore met at ss_cold). sram failed on four rows and two fault items. One offset sample
 (ff_hot, sample 22) found no flip point within +-120 mV. load_match_se ran
 from 0.948 (ss_cold) to 1.139 (fs_cold), and wl_fall reached 67.2 ps at
 ss_cold and 63.4 ps at fs_cold. Read energy rose to 5.01 pJ at tt. The

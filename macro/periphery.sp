@@ -75,8 +75,8 @@ Xrow15 row15 wl_en3 wl15_0 wl15_1 wl15_2 wl15_3 vdd vss wordline
 * ------------------------------------------------------------------------------
 
 * Twelve cells and the replica column's nine gates and riser make a row's
-* load. The drawn decoder and driver slow a row's rise, so the row takes two
-* cells more than with their schematics.
+* load. The drawn decoder and driver slow a row's rise, so the dummy row takes
+* two cells more than with their schematics.
 Xdummy_row drow wl_en_edge dwl_0 dwl_1 dwl_2 dwl_3 vdd vss wordline
 Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_dbl_b vdd vss array_edge
 
@@ -87,15 +87,17 @@ Xedge dwl_0 dwl_1 dwl_2 dwl_3 dbl trim1 trim0 pre_dbl_b vdd vss array_edge
 * Sixteen cells of wordline wire. Each slice's se_buffer stands in for the
 * access gates of its four cells. The reset and precharge-restart gates on
 * se_far (3.4 um) are counted against the wire, and so are the drawn
-* buffers' larger input and its wiring.
+* buffers' larger input and its wiring. The value was set by words runs at
+* every corner, not derived.
 Xsense_enable det vdd se_0 se_1 se_2 se_far vdd vss wordline cseg=1.4f
 
 * ------------------------------------------------------------------------------
 * Row-clock skew stage, a copy of the sense-enable path
 * ------------------------------------------------------------------------------
 
-* The drawn decoder came about 50 ps slower than its schematic, so the skew
-* wire is as light as the sense-enable wire and rclk leads by that much.
+* The drawn decoder came about 50 ps slower than its schematic (words bench at
+* tt), so the skew wire is lightened to bring the row clock earlier. The value
+* was set by words runs at every corner, not derived.
 Xskew skew_in wl_en_edge skew_0 skew_1 skew_2 skew_3 vdd vss wordline cseg=1.4f
 
 * The far buffer drives rclk as slice 3's buffer drives its amplifier. The

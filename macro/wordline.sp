@@ -4,8 +4,8 @@
 * Every row, the dummy wordline and sense-enable use this driver and wire,
 * so each rises alike. A drawn bitcell carries its own piece of wordline
 * (about 0.84 fF in its extraction), so cseg adds only what no cell carries:
-* nothing on a row, the missing cells on the dummy row, and the whole wire on
-* sense-enable.
+* nothing on a row, and an estimate of the wire on sense-enable and the skew
+* stage, where buffers stand in for the cells.
 
 .subckt wordline in en wl0 wl1 wl2 wl3 vdd vss cseg=0
 

@@ -63,7 +63,11 @@ so they must be static while cen is low.
 
 Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
 clone (the CI run of commit e85a89c pinned to two cores), at trim code 1
-unless a code is named.
+unless a code is named. That run predates the drawn periphery. The CI run of
+commit 885e09a, with every leaf but the control extracted, failed on four
+rows and two fault items, and its figures are in design notes 1.36, the datasheet's
+sections 9 and 10 and signoff/pending; the tables below are not yet redone
+from it.
 The bitcell, the replica column, the wordline driver and the sense amplifier
 are simulated from their extracted layouts and the other cells from their
 schematics. The corners are those of the specification: tt (1.8 V, 27 C),
@@ -133,10 +137,11 @@ code 3 one, on a dummy bitline of 43 fF.
 | sf_hot | 747 | 806 | 966 | 1318 | 1.77 |
 | fs_cold | 750 | 821 | 1011 | 1325 | 1.77 |
 
-The drawn timing core passes `signoff run signoff/timing_core.toml` in the same
-CI run: zero DRC errors, an LVS match on every cell, and an offset sigma of
+In the run of commit e85a89c, the drawn timing core passed `signoff run signoff/timing_core.toml`: zero DRC errors, an LVS match on every cell, and an offset sigma of
 10.5 mV over 40 samples on the extracted sense amplifier alone (tt, the one
-corner that the configuration's table lists). The cells' areas are listed below.
+corner that the configuration's table lists). The cells' areas in that run,
+before wl_driver and sense_amp were redrawn at the array's pitches, are listed
+below; the datasheet's section 9 gives the present leaves.
 
 | Cell | Area (um2) |
 |---|---|
