@@ -23,14 +23,16 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------------
 # Delays count from the mean clock arrival at the registers, as the macro's
 # clock is taken to arrive with them. Before the tree this is the clock itself.
-# q is valid from 0.5 ns (fastest read access 0.99 ns at ff_hot, less 0.5 ns)
-# to 2.5 ns (slowest, 2.0 ns at ss_cold, plus 0.5 ns). The macro has no
-# Liberty view, so its input registers are given zero hold time.
+# q is valid from 0.5 ns to 3.8 ns after the clock. The search reads at every
+# code, so the upper end is the slowest access, at code 3 at ss_cold, plus
+# margin; the lower end lies below the fastest, at code 0 at ff_hot. The
+# datasheet's section 5.2 gives both accesses and the margins. The macro has
+# no Liberty view, so its input registers are given zero hold time.
 
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-set_input_delay  {*}$outside -max 2.5 [get_ports {q[*]}]
+set_input_delay  {*}$outside -max 3.8 [get_ports {q[*]}]
 set_input_delay  {*}$outside -min 0.5 [get_ports {q[*]}]
 set_input_delay  {*}$outside      1.0 [get_ports {start rst_n}]
 
