@@ -26,9 +26,10 @@ trim sets how many replica cells conduct. A trim-search block
 The supply is 1.62 to 1.98 V over -40 to 125 C. Every figure in this
 datasheet names the run that made it and whether it comes from transistors
 or from the model. "Transistors" means the macro simulated in ngspice with
-the bitcell, the replica column, the wordline driver and the sense amplifier
-taken from their extracted layouts and every other cell from its schematic,
-with estimated wire loads.
+every drawn leaf (the timing core, the row decoder and the column periphery
+of section 9) taken from its extracted layout, the replica column with its
+wire resistance, the control from its schematic, and the wire between the
+leaves as the loads estimated in macro/.
 
 The corners of every table are listed below.
 
@@ -95,37 +96,41 @@ writes right after reads and reads two cycles after a write, each followed by
 a change of column group.
 
 The events of a read at tt are listed below, in ps from the clock pin's
-half-supply crossing (probe copy of the quick bench, extracted core, far
-slice, design notes section 2.4, on the design before the amplifier's input
-precharge).
+half-supply crossing, each at half supply. They are read off the saved
+waveforms of the words bench at tt in the CI run of commit f3ba583 (section
+7), read in cycle 25, the read that doc/plots/read_tt.png shows. That bench
+saves no probe of cki, the row clock, the detector or the dummy bitline's
+precharge, so the table gives none of them.
 
 ====================================================  =========
 Event                                                 Time (ps)
 ====================================================  =========
-cki rises                                             324
-Precharge ends                                        463
-Row clock rises                                       578
-Dummy wordline rises at the replica cells             604
-Detector fires                                        803
-Row wordline rises                                    850
-Sense-enable crosses half supply at the amplifier     995
-Row wordline falls through half supply                1041
-Bitline precharge restarts                            1181
-Dummy bitline precharge restarts                      1183
+Precharge ends                                        496
+Dummy wordline rises at the replica cells             669
+Row wordline rises at the far slice                   919
+Sense-enable wire rises at the far slice              1016
+Sense-enable rises at the far amplifier               1082
+Row wordline falls at the far slice                   1134
+Bitline precharge restarts                            1288
+Last q bit crosses half supply                        1515
 ====================================================  =========
 
 The timing figures below come from the words bench (one word in every row
 written and read back from power-up, every q bit toggling on every read) in
-the CI run of commit e85a89c pinned to two cores, at trim code 1. The benches
-ran with a 5 ns clock and moved every input 0.2 ns after the rising edge.
+the CI run of commit f3ba583, at trim code 1. The bench runs a 5 ns clock
+through a sky130_fd_sc_hd__buf_2 into clk, moves every input 0.2 ns after
+the rising edge, and loads each q with a sky130_fd_sc_hd__dfxtp_1's D input
+and 10 fF. Access is timed from clk to the last q bit at half supply. The
+differential is taken at the amplifier's input when its sense-enable
+crosses half supply.
 
 =======================================  ========  ========  ========  ========  ========
 Figure                                   tt        ss_cold   ff_hot    sf_hot    fs_cold
 =======================================  ========  ========  ========  ========  ========
-Read access, clock to q (ns)             1.32      2.03      1.04      1.59      1.63
-Bitline differential, smallest (mV)      279       314       226       229       287
-Wordline at sense-enable (% vdd)         98.2      99.6      91.5      94.0      100.8
-Wordline fall after sense-enable (ps)    48        64        39        57        60.4
+Read access, clock to q (ns)             1.53      2.39      1.19      1.83      1.89
+Bitline differential, smallest (mV)      229       275       163       195       237
+Wordline at sense-enable (% vdd)         97.8      96.9      93.6      94.5      98.8
+Wordline fall after sense-enable (ps)    52.3      67.2      43.2      59.4      63.4
 =======================================  ========  ========  ========  ========  ========
 
 The clock period and input hold time above are those of the benches. A
@@ -137,8 +142,7 @@ shorter period or a smaller hold time has not been characterised.
 Each row of the specification is listed below with its limit and its result
 at each corner where it is judged. Unless a row says otherwise, the figures
 come from transistors at trim code 1, and the model, trim-search and flow
-rows from their benches, all in the CI run of commit e85a89c pinned to two
-cores.
+rows from their benches, all in the CI run of commit f3ba583 (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -165,23 +169,23 @@ cores.
      - 0
      - 0
      - 0
-   * - Read access, clock to q (ns)
+   * - Read access, clock to q (ns), buf_2 clock, dfxtp_1 and 10 fF on each q
      - 4.5 max
-     - 1.32
-     - 2.03
-     - 1.04
-     - 1.59
-     - 1.63
+     - 1.53
+     - 2.39
+     - 1.19
+     - 1.83
+     - 1.89
    * - Bitline differential at sense-enable, smallest read (mV)
      - 100 min
-     - 279
-     - 314
-     - 226
      - 229
-     - 287
+     - 275
+     - 163
+     - 195
+     - 237
    * - Largest over smallest differential across corners
      - 2.0 max
-     - 1.39 (ss_cold over ff_hot)
+     - 1.68 (ss_cold over ff_hot)
      -
      -
      -
@@ -195,23 +199,23 @@ cores.
      - yes
    * - Sense-enable delay, code 3 over code 0
      - 1.6 min
-     - 1.74
+     - 1.67
      -
      -
      -
      -
    * - Read energy per access (pJ)
      - 2.0 max
-     - 4.26 (out of reach, recorded, pending)
+     - 5.01 (out of reach, recorded, pending)
      -
      -
      -
      -
    * - Sense-amplifier offset sigma, 40 samples, extracted (mV)
      - 15 max
-     - 10.5
-     - 10.2
-     - 10.9
+     - 10.4
+     - 10.0
+     - no value (pending); 10.2 over the other 39
      -
      -
    * - Read static noise margin, lowest of 40 samples, schematic (mV)
@@ -223,11 +227,11 @@ cores.
      - 414
    * - Model against transistors, differential at sense-enable (%)
      - 15 max
-     - 8.55
-     - 1.96
-     - 11.69
-     - 11.03
-     - 6.71
+     - 4.33
+     - 5.77
+     - 8.71
+     - 4.56
+     - 1.76
    * - Trim-search bench, failed checks
      - 0
      - 0
@@ -244,7 +248,7 @@ cores.
      -
    * - Trim search, worst setup slack, slow and fast libraries (ns)
      - 0 min
-     - 1.74
+     - 0.50
      -
      -
      -
@@ -265,7 +269,7 @@ cores.
      -
    * - Read access at typical, stretch (ns)
      - 3.0 max
-     - 1.32
+     - 1.53
      -
      -
      -
@@ -273,7 +277,7 @@ cores.
    * - Modelled read-failure probability, searched code, stretch
      - 1e-6 max
      -
-     - 3.9e-94
+     - 1.1e-86
      -
      -
      -
@@ -300,11 +304,11 @@ The project adds the rows below to those of the specification.
      -
    * - Selected wordline when sense-enable crosses half supply (% vdd)
      - 90 min
-     - 98.2
-     - 99.6
-     - 91.5
-     - 94.0
-     - 100.8
+     - 97.8
+     - 96.9
+     - 93.6
+     - 94.5
+     - 98.8
    * - Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point
      - 0
      - 0
@@ -321,60 +325,64 @@ The project adds the rows below to those of the specification.
      - 0
    * - Latch differential at sense-enable, smallest read of the interleave bench (mV)
      - 60 min
-     - 119
-     - 147
-     - 86
-     - 79
-     - 135
+     - 110
+     - 139
+     - 73.6
+     - 91.0
+     - 121
    * - Dummy wordline rise over the row wordline's
      - 0.9 to 1.1
-     - 1.04
-     - 0.97
-     - 0.97
-     - 1.05
-     - 0.94
+     - 1.042
+     - 1.043
+     - 1.049
+     - 1.073
+     - 0.913
    * - Sense-enable rise over the row wordline's
      - 0.9 to 1.1
-     - 1.03
-     - 0.92
-     - 1.02
-     - 0.96
-     - 0.91
+     - 1.051
+     - 0.948 (pending)
+     - 1.101 (pending)
+     - 1.136 (pending)
+     - 1.139 (pending)
    * - Latch differential at sense-enable, smallest read (mV)
      - 60 min
-     - 119
-     - 144
-     - 91
-     - 86
-     - 134
+     - 103
+     - 133
+     - 68.9
+     - 82.3
+     - 116
    * - Lowest line of the read pair when precharge ends (% vdd)
      - 98 min
-     - 100.2
-     - 100.0
-     - 100.5
-     - 100.3
-     - 100.2
+     - 99.8
+     - 99.2
+     - 100.1
+     - 99.8
+     - 99.8
    * - Wordline fall after sense-enable, latest read (ps)
      - 60 max
-     - 48
-     - 64 (pending)
-     - 39
-     - 57
-     - 60.4 (pending)
+     - 52.3
+     - 67.2 (pending)
+     - 43.2
+     - 59.4
+     - 63.4 (pending)
    * - Write margin at code 0, 3-sigma point of 40 samples (ps)
      - 0 min
      -
      - not run
-     - 106
+     - 68
      -
-     - 273
+     - 252
 
 The write margin ends at the earlier of the wordline leaving 90 % and the
 bitline precharge turning on, and its 3-sigma point is the mean less three
 sigma of the 40 samples. The ss_cold run stays outside CI for its time, as
 `make write-margin-ss`, and has not been run on the present design. The snm
 bench judges only its worst corner's lowest sample, and the other corners'
-figures above are their own lowest samples.
+figures above are their own lowest samples. The offset row gives no value,
+since sample 22 at ff_hot found no flip point within +-120 mV (section 10).
+Its sigmas above were computed from the samples' offset_mv lines with the
+sample standard deviation, as the plot tool of section 7 does, and are not
+sign-off figures.
 
 5. Trim and trim search
 =======================
@@ -383,18 +391,19 @@ figures above are their own lowest samples.
 ---------
 
 The code sets how many of the replica column's nine cells discharge the
-dummy bitline (43 fF at tt). Every row of the specification uses code 1. The sense-enable
-delay below is measured from the internal clock to sense-enable at half
-supply at the far amplifier, by the trim bench in the CI run of commit
-e85a89c pinned to two cores.
+dummy bitline (45.7 fF at tt, model bench). Every row of the specification
+uses code 1. The sense-enable delay below is measured from the internal clock
+to sense-enable at half supply at the far amplifier, by the trim bench in the
+CI run of commit f3ba583. The span, code 3 over code 0, is 1.67 at tt, 1.90
+at ss_cold, 1.63 at ff_hot, 1.71 at sf_hot and 1.70 at fs_cold.
 
 ====  =============  =======  =======  =======  =======  =======
 Code  Replica cells  tt       ss_cold  ff_hot   sf_hot   fs_cold
 ====  =============  =======  =======  =======  =======  =======
-0     6              616 ps   926 ps   490 ps   747 ps   750 ps
-1     4              672 ps   1013 ps  526 ps   806 ps   821 ps
-2     2              809 ps   1311 ps  628 ps   966 ps   1011 ps
-3     1              1070 ps  1828 ps  831 ps   1318 ps  1325 ps
+0     6              702 ps   1060 ps  541 ps   837 ps   863 ps
+1     4              755 ps   1158 ps  579 ps   903 ps   938 ps
+2     2              917 ps   1467 ps  686 ps   1088 ps  1144 ps
+3     1              1174 ps  2017 ps  883 ps   1433 ps  1469 ps
 ====  =============  =======  =======  =======  =======  =======
 
 The plot doc/plots/trim_codes.png shows these delays beside the model's
@@ -460,11 +469,26 @@ gave 0 failures.
 
 The stock OpenROAD flow builds the block with sky130_fd_sc_hd at a 5 ns clock,
 with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a
-5 % derate. q is taken as valid from 0.5 ns to 2.5 ns after the clock (the
-words bench's fastest and slowest access with 0.5 ns of margin), and the
-outputs as needed 1.0 ns before the next edge. The flow's final report in
-the same run gives 222 standard cells besides fill on a die of 5,573 um2,
-with the slacks and violation count of section 4.
+5 % derate. The block samples q one cycle after the edge at which the macro
+takes the read. q is taken as valid from 0.5 ns to 3.8 ns after the clock,
+and the outputs as needed 1.0 ns before the next edge.
+
+The search reads at every code, so the upper end follows the slowest of
+those reads, at code 3 at ss_cold. No bench reads at code 3, so that access
+is the sum of two figures of the CI run of commit f3ba583: the words bench's
+2.39 ns at code 1 and the trim bench's 0.86 ns from code 1 to code 3 at
+ss_cold (1158 to 2017 ps), 3.25 ns in all. The sum assumes that the time
+from sense-enable to q is no longer at code 3 than at code 1, since the
+differential there is larger. 3.8 ns leaves 0.55 ns of margin above it. The
+same sum gives the fastest read, at code 0 at ff_hot, as 1.15 ns (1.19 ns
+less 38 ps), and the lower end lies 0.65 ns below it. Both accesses are with
+the words bench's clock driver and q load (section 3); the access with
+another q load or clock driver has not been measured.
+
+With this window the flow reports a worst setup slack of 0.50 ns, at the
+slow library, and a worst hold slack of 0.19 ns, at the fast library. Its
+final report gives 222 standard cells besides fill on a die of 5,573 um2 and
+no routing or DRC violation (flow bench, same run).
 
 6. Read-failure probability
 ===========================
@@ -480,15 +504,16 @@ t_se - t_skew. The model integrates the dummy bitline's fall to the trip
 voltage, adds the residual and integrates the bitline over that time.
 
 The offset is Gaussian with the specification's limit of 15 mV sigma, rather
-than the 10.9 mV measured, so the probabilities hold for any amplifier that
-passes sign-off. A read of the whole array fails when any of the four
-amplifiers' offsets exceeds the differential in either direction. The
-cell-current spread is not included. The searched code is the code the trim
-search keeps on the nominal die, which passes at code 0 and so keeps code 1.
+than the 10.0 to 10.4 mV measured (section 4), so the probabilities hold for
+any amplifier that passes sign-off. A read of the whole array fails when any
+of the four amplifiers' offsets exceeds the differential in either direction.
+The cell-current spread is not included. The searched code is the code the
+trim search keeps on the nominal die, which passes at code 0 and so keeps
+code 1.
 
 The table below gives the model's smallest differential at each code and the
 probability that one read of all 256 bits fails, from the model bench at each
-corner.
+corner in the CI run of commit f3ba583.
 
 .. list-table::
    :header-rows: 1
@@ -503,52 +528,53 @@ corner.
      - Fail, code 1
      - Fail, code 2
    * - tt
-     - 181
-     - 263
-     - 497
-     - 815
-     - 7.3e-33
-     - 1.9e-68
-     - 1.1e-239
+     - 171
+     - 236
+     - 421
+     - 740
+     - 1.6e-29
+     - 3.8e-55
+     - 6.0e-173
    * - ss_cold
-     - 245
-     - 310
-     - 414
-     - 505
-     - 1.7e-59
-     - 3.9e-94
-     - 7.0e-167
+     - 241
+     - 297
+     - 423
+     - 517
+     - 3.0e-57
+     - 1.1e-86
+     - 4.2e-174
    * - ff_hot
-     - 130
-     - 205
-     - 439
-     - 870
-     - 2.1e-17
-     - 4.7e-42
-     - 8.5e-188
+     - 122
+     - 182
+     - 362
+     - 708
+     - 1.9e-15
+     - 2.7e-33
+     - 2.2e-128
    * - sf_hot
-     - 130
-     - 199
-     - 399
-     - 679
-     - 1.8e-17
-     - 1.3e-39
-     - 4.0e-155
+     - 145
+     - 201
+     - 359
+     - 634
+     - 1.5e-21
+     - 3.5e-40
+     - 5.9e-126
    * - fs_cold
-     - 196
-     - 269
-     - 461
-     - 604
-     - 2.4e-38
-     - 1.6e-71
-     - 4.4e-207
+     - 181
+     - 240
+     - 406
+     - 601
+     - 5.1e-33
+     - 7.4e-57
+     - 1.9e-160
 
-Code 3 gives 3.6e-248 at ss_cold and below 1e-300 elsewhere. With the
-searched code 1, the stretch row's failure probability at ss_cold is 3.9e-94,
-far below its 1e-6 bound. These figures assume every amplifier and cell at
-its nominal corner behaviour apart from the offset, so they bound only that
-mechanism. A 15 mV sigma offset would need a differential below about 80 mV
-to reach 1e-6, against 130 mV at code 0 at ff_hot and sf_hot, the smallest.
+Code 3 gives 9.6e-260 at ss_cold, and the bench prints 0 for it at the other
+corners. With the searched code 1, the stretch row's failure probability at
+ss_cold is 1.1e-86, far below its 1e-6 bound. These figures assume every
+amplifier and cell at its nominal corner behaviour apart from the offset, so
+they bound only that mechanism. A 15 mV sigma offset would need a
+differential below about 80 mV to reach 1e-6, against 122 mV at code 0 at
+ff_hot, the smallest.
 
 The model's error against the transistors' differential in the same runs is
 in section 4, and doc/plots/model_vs_transistors.png plots each read.
@@ -564,30 +590,37 @@ The figures of this datasheet come from the runs below.
 
    * - Run
      - Figures
-   * - ``signoff run signoff/sram.toml`` at commit e85a89c, in a fresh clone
-       with an empty HOME, ``.ci/run`` pinned to two cores
-     - Sections 3 to 6 and 8
-   * - The same ``.ci/run`` of commit e85a89c pinned to the other six cores,
-       run beside it, whose figures are the same to the last printed digit
-     - Every plot but the layouts
-   * - ``signoff run signoff/timing_core.toml`` in the same CI run
+   * - ``signoff run signoff/sram.toml`` in the CI run of commit f3ba583:
+       ``.ci/run`` in a fresh clone with an empty HOME, on eight cores, not
+       pinned (53 minutes)
+     - Sections 3 to 6, 8 and 10, and the read events of section 3 from the
+       words run's saved waveforms at tt
+   * - The same run
+     - doc/plots/read_tt.png, trim_codes.png, model_vs_transistors.png and
+       snm_butterfly.png
+   * - ``signoff run signoff/timing_core.toml`` and
+       ``signoff run signoff/periphery.toml`` in the same CI run
      - Section 9
-   * - A probe copy of the quick bench at tt (not kept), design notes 2.4
-     - The read events of section 3
+   * - The CI run of commit e85a89c, before the column periphery was drawn
+     - doc/plots/offset_histogram.png only, which no longer shows the present
+       amplifier
 
-The plots in doc/plots are drawn by ``make plots`` (tools/plot_datasheet.py,
-tools/plot_read.py and tools/plot_layout.py) from the sign-off run, and each
-of the datasheet's plots names its run in a footer.
+Every transistor run here extracts the cells that section 1 names. The plots
+in doc/plots are drawn by ``make plots`` (tools/plot_datasheet.py,
+tools/plot_read.py and tools/plot_layout.py). Those of plot_datasheet.py name
+their run in a footer. It draws no offset histogram from the run of commit
+f3ba583, since one offset sample there gave no value (section 10).
 
 8. Read energy
 ==============
 
 The energy bench reads at tt, at code 1, with every input switching, and
-integrates the supply current over one read cycle. It gives 4.26 pJ per access
-in the CI run of commit e85a89c, above the 2.0 pJ limit, which is out of
-reach in this architecture because the floors of its parts add to about
-2.4 pJ. The best figure, 4.21 pJ, was drawn before the amplifier's input
-precharge was added. The split by block (``make energy-split``) and the
+integrates the supply current over one read cycle. It gives 5.01 pJ per access
+in the CI run of commit f3ba583, with every drawn leaf extracted, above the
+2.0 pJ limit, which is out of reach in this architecture because the floors
+of its parts add to about 2.4 pJ. The rise from the 4.21 pJ of attempt 7,
+measured with only the timing core extracted and before the amplifier's
+input precharge was added, is not yet split by block. The split by block (``make energy-split``) and the
 attempts to reduce it are recorded in the design notes, section 2, and the
 three attempts that the sign-off reads as the row's records, each with its
 split against the floors and the 2.65 pJ budget, in doc/energy.
@@ -603,9 +636,11 @@ leaves pass `signoff run signoff/periphery.toml`: zero DRC errors, an LVS match
 and an extraction of each. Every drawn leaf is simulated from its extracted
 layout in every bench of the macro. The control is still simulated from its
 schematic. The leaves are listed below with the areas that the sign-off
-reports in the CI run of commit 885e09a (eight cores), which include wells
-that run past a leaf's outline. The extracted amplifier's offset sigma in the
-same run is 8.57 mV over 40 samples at tt.
+reports in the CI run of commit f3ba583, which include wells that run past a
+leaf's outline. The extracted amplifier's offset sigma in the timing core's
+own bench, the amplifier alone, is 8.57 mV over 40 samples at tt in the same
+run, and the precharge restores a column pair from one line at 0.9 V to 98 %
+of vdd in 0.367 ns at ss_cold, against the project's 1.5 ns.
 
 ================  ===========  ======================  =========================================
 Leaf              Area (um2)   Outline (um)            Placement
@@ -675,8 +710,8 @@ The rows below are not met and stand in signoff/pending with their reasons.
      - One sample at ff_hot found no flip point within +-120 mV with the
        drawn column leaves; not traced yet (design notes, 1.36).
 
-Every figure in this table comes from the CI run of commit 885e09a on eight
-cores. The planted equalizer fault is a listed miss in that run: left on
-through the read, it no longer takes model_error past its limit at any
-corner, and the cause is not traced. The dummy-wordline riser drawn on poly,
-which was a listed miss before, is caught in that run.
+Every figure in this table comes from the CI run of commit f3ba583, and
+signoff/pending gives the same figures from the run of commit 885e09a. The
+planted equalizer fault is a listed miss in both runs: left on through the
+read, it no longer takes model_error past its limit at any corner, and the
+cause is not traced.

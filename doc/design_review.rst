@@ -506,3 +506,22 @@ listed below with its handling.
        (design notes, 1.29).
      - ``benches/interleave.sp``, project rows interleave_errors and
        interleave_dv_latch, every corner
+
+9. Published figures
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R50
+     - Datasheet and README figures predated the drawn periphery, overstating
+       binding rows' margins; the flow took q as valid only to 2.5 ns.
+     - medium
+     - Tables redone from one CI run; q valid to 3.8 ns.
+     - Flow row flow_setup

@@ -61,18 +61,16 @@ so they must be static while cen is low.
 
 ## 3. Results
 
-Every figure below comes from one `signoff run signoff/sram.toml` in a fresh
-clone (the CI run of commit e85a89c pinned to two cores), at trim code 1
-unless a code is named. That run predates the drawn periphery. The CI run of
-commit 885e09a, with every leaf but the control extracted, failed on four
-rows and two fault items, and its figures are in design notes 1.36, the datasheet's
-sections 9 and 10 and signoff/pending; the tables below are not yet redone
-from it.
-The bitcell, the replica column, the wordline driver and the sense amplifier
-are simulated from their extracted layouts and the other cells from their
-schematics. The corners are those of the specification: tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 125 C), sf_hot (1.62 V, 125 C) and
-fs_cold (1.62 V, -40 C).
+Every figure below comes from the CI run of commit f3ba583 (`.ci/run` in a
+fresh clone with an empty HOME, on eight cores, not pinned), at trim code 1
+unless a code is named. Every drawn leaf (the timing core, the row decoder
+and the column periphery) is simulated from its extracted layout, the
+control from its schematic, and the wire between the leaves as the loads
+estimated in macro/. The corners are those of the specification: tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 125 C), sf_hot (1.62 V,
+125 C) and fs_cold (1.62 V, -40 C). The access figures are with clk driven
+by a sky130_fd_sc_hd__buf_2 and each q loaded by a sky130_fd_sc_hd__dfxtp_1
+and 10 fF.
 
 The specification's rows are summarised first.
 
@@ -80,85 +78,89 @@ The specification's rows are summarised first.
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse | 0 | 0 | pattern, tt, quarters 0 to 3 |
 | Bits read wrong, one word in every row from power-up | 0 | 0 | words, every corner |
-| Read access, clock to data | 4.5 ns max | 2.03 ns | words, ss_cold |
-| Bitline differential at sense-enable, smallest read | 100 mV min | 226 mV | words, ff_hot |
-| Largest over smallest differential across corners | 2.0 max | 1.39 | words, ss_cold over ff_hot |
+| Read access, clock to data | 4.5 ns max | 2.39 ns | words, ss_cold |
+| Bitline differential at sense-enable, smallest read | 100 mV min | 163 mV | words, ff_hot |
+| Largest over smallest differential across corners | 2.0 max | 1.68 | words, ss_cold over ff_hot |
 | Sense-enable delay monotonic over the codes | monotonic | monotonic | trim, every corner |
-| Sense-enable delay, code 3 over code 0 | 1.6 min | 1.74 | trim, tt |
-| Read energy per access | 2.0 pJ max | 4.26 pJ (out of reach, recorded, pending) | energy, tt |
-| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | 10.9 mV | offset, ff_hot |
+| Sense-enable delay, code 3 over code 0 | 1.6 min | 1.67 | trim, tt |
+| Read energy per access | 2.0 pJ max | 5.01 pJ (out of reach, recorded, pending) | energy, tt |
+| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | no value (pending): one ff_hot sample found no flip point; the samples' sigma is 10.4 mV at tt | offset, tt, ss_cold, ff_hot |
 | Read static noise margin, lowest of 40 samples, schematic | 100 mV min | 276 mV | snm, sf_hot |
-| Model against transistors, differential at sense-enable | 15 % max | 11.7 % | model, ff_hot (11.0 % at sf_hot, 2.0 to 8.6 % elsewhere) |
+| Model against transistors, differential at sense-enable | 15 % max | 8.71 % | model, ff_hot (1.76 to 5.77 % elsewhere) |
 | Trim-search bench, failed checks | 0 | 0 | logic |
 | Trim search after reset, unknown outputs | 0 | 0 | logic |
-| Trim search, worst setup slack, slow and fast libraries, 5 % derate | 0 ns min | 1.74 ns | flow |
+| Trim search, worst setup slack, slow and fast libraries, 5 % derate | 0 ns min | 0.50 ns | flow |
 | Trim search, worst hold slack, slow and fast libraries, 5 % derate | 0 ns min | 0.19 ns | flow |
 | Trim search, routing and DRC violations | 0 | 0 | flow |
-| Read access at typical (stretch) | 3.0 ns max | 1.32 ns | words, tt |
-| Modelled read-failure probability, searched code (stretch) | 1e-6 max | 3.9e-94 | model, ss_cold |
+| Read access at typical (stretch) | 3.0 ns max | 1.53 ns | words, tt |
+| Modelled read-failure probability, searched code (stretch) | 1e-6 max | 1.1e-86 | model, ss_cold |
 
 The project's own rows are listed below.
 
 | Row | Limit | Result | Bench and corner |
 |---|---|---|---|
 | Bits read wrong after each forced control state | 0 | 0 | powerup, tt, ss_cold, ff_hot |
-| Selected wordline at sense-enable's half-supply crossing | 90 % min | 91.5 % | words, ff_hot |
+| Selected wordline at sense-enable's half-supply crossing | 90 % min | 93.6 % | words, ff_hot |
 | Wrong q or set-reset overlaps, 1 mV to 1 uV about the flip point | 0 | 0 | hazard, tt, ss_cold, ff_hot |
-| Write margin at code 0, 3-sigma point of 40 samples | 0 ps min | 106 ps | write_margin, ff_hot (273 ps at fs_cold) |
-| Dummy wordline rise over the row wordline's | 0.9 to 1.1 | 0.94 to 1.05 | words, fs_cold to sf_hot |
-| Sense-enable rise over the row wordline's | 0.9 to 1.1 | 0.91 to 1.03 | words, fs_cold to tt |
-| Latch differential at sense-enable, smallest read | 60 mV min | 85.9 mV | words, sf_hot |
+| Write margin at code 0, 3-sigma point of 40 samples | 0 ps min | 68 ps | write_margin, ff_hot (252 ps at fs_cold) |
+| Dummy wordline rise over the row wordline's | 0.9 to 1.1 | 0.913 to 1.073 | words, fs_cold to sf_hot |
+| Sense-enable rise over the row wordline's | 0.9 to 1.1 | 0.948 to 1.139 (not met, pending) | words, ss_cold to fs_cold |
+| Latch differential at sense-enable, smallest read | 60 mV min | 68.9 mV | words, ff_hot |
 | Bits read wrong, writes and reads mixed across rows, groups and data | 0 | 0 | interleave, every corner |
-| Latch differential at sense-enable, smallest read of the interleave bench | 60 mV min | 78.5 mV | interleave, sf_hot |
-| Lowest line of the read pair when precharge ends | 98 % min | 100.0 % | words, ss_cold |
-| Wordline fall after sense-enable, latest read | 60 ps max | 63.7 ps (not met, pending; 60.4 ps at fs_cold) | words, ss_cold |
+| Latch differential at sense-enable, smallest read of the interleave bench | 60 mV min | 73.6 mV | interleave, ff_hot |
+| Lowest line of the read pair when precharge ends | 98 % min | 99.2 % | words, ss_cold |
+| Wordline fall after sense-enable, latest read | 60 ps max | 67.2 ps (not met, pending; 63.4 ps at fs_cold) | words, ss_cold |
 
-The words bench gives the read path at each corner as follows. The wordline
-fall is the time from sense-enable at the far amplifier crossing half supply
-to the selected wordline falling through it, latest read.
+The words bench gives the read path at each corner as follows. The
+differential is taken at the amplifier's input. The wordline fall is the
+time from sense-enable at the far amplifier crossing half supply to the
+selected wordline falling through it, latest read.
 
 | Corner | Access (ns) | Smallest differential (mV) | Latch differential (mV) | Wordline at sense-enable (%) | Wordline fall (ps) |
 |---|---|---|---|---|---|
-| tt | 1.32 | 279 | 119 | 98.2 | 48 |
-| ss_cold | 2.03 | 314 | 144 | 99.6 | 64 |
-| ff_hot | 1.04 | 226 | 91 | 91.5 | 39 |
-| sf_hot | 1.59 | 229 | 86 | 94.0 | 57 |
-| fs_cold | 1.63 | 287 | 134 | 100.8 | 60.4 |
+| tt | 1.53 | 229 | 103 | 97.8 | 52.3 |
+| ss_cold | 2.39 | 275 | 133 | 96.9 | 67.2 |
+| ff_hot | 1.19 | 163 | 68.9 | 93.6 | 43.2 |
+| sf_hot | 1.83 | 195 | 82.3 | 94.5 | 59.4 |
+| fs_cold | 1.89 | 237 | 116 | 98.8 | 63.4 |
 
 The trim bench gives the sense-enable delay from cki to the far amplifier at
 each code. Code 0 turns on six replica cells, code 1 four, code 2 two and
-code 3 one, on a dummy bitline of 43 fF.
+code 3 one, on a dummy bitline of 45.7 fF at tt (model bench).
 
 | Corner | Code 0 (ps) | Code 1 (ps) | Code 2 (ps) | Code 3 (ps) | Span |
 |---|---|---|---|---|---|
-| tt | 616 | 672 | 809 | 1070 | 1.74 |
-| ss_cold | 926 | 1013 | 1311 | 1828 | 1.97 |
-| ff_hot | 490 | 526 | 628 | 831 | 1.69 |
-| sf_hot | 747 | 806 | 966 | 1318 | 1.77 |
-| fs_cold | 750 | 821 | 1011 | 1325 | 1.77 |
+| tt | 702 | 755 | 917 | 1174 | 1.67 |
+| ss_cold | 1060 | 1158 | 1467 | 2017 | 1.90 |
+| ff_hot | 541 | 579 | 686 | 883 | 1.63 |
+| sf_hot | 837 | 903 | 1088 | 1433 | 1.71 |
+| fs_cold | 863 | 938 | 1144 | 1469 | 1.70 |
 
-In the run of commit e85a89c, the drawn timing core passed `signoff run signoff/timing_core.toml`: zero DRC errors, an LVS match on every cell, and an offset sigma of
-10.5 mV over 40 samples on the extracted sense amplifier alone (tt, the one
-corner that the configuration's table lists). The cells' areas in that run,
-before wl_driver and sense_amp were redrawn at the array's pitches, are listed
-below; the datasheet's section 9 gives the present leaves.
+In the same run the drawn timing core passed `signoff run
+signoff/timing_core.toml` and the row and column leaves `signoff run
+signoff/periphery.toml`: zero DRC errors, an LVS match on every cell, and an
+offset sigma of 8.57 mV over 40 samples on the extracted sense amplifier
+alone (tt). The timing core's areas in that run are listed below; the
+datasheet's section 9 gives every leaf.
 
 | Cell | Area (um2) |
 |---|---|
 | bitcell | 13.7 (2.42 by 4.62 um pitch) |
 | replica_column | 631 |
-| wl_driver | 33.5 |
-| sense_amp | 115 |
+| wl_driver | 45.5 |
+| sense_amp | 108 |
 
 The datasheet, `doc/datasheet.rst`, gives the ports, timing, every row per
 corner, the trim search, the read-failure probability per code and the
 layout. Its plots in `doc/plots` (read waveform, trim codes, model against
 transistors, offset histogram, SNM butterfly and the drawn cells) are drawn by
-`make plots`. Rows not met are listed in `signoff/pending`. The write margin
-at ss_cold runs outside CI for its time as `make write-margin-ss`. Its last
-figure, 484 ps on the design of commit 54447e1, is the mean plus three sigma
-that the run's values.csv lists, not the 3-sigma point that the row judges
-(the mean less three sigma), and it has not been run on the present design.
+`make plots`; the offset histogram is still that of commit e85a89c (the
+datasheet's section 7). Rows not met are listed in `signoff/pending`. The
+write margin at ss_cold runs outside CI for its time as
+`make write-margin-ss`. Its last figure, 484 ps on the design of commit
+54447e1, is the mean plus three sigma that the run's values.csv lists, not
+the 3-sigma point that the row judges (the mean less three sigma), and it has
+not been run on the present design.
 
 ## 4. Use
 
@@ -170,11 +172,12 @@ installed from requirements.txt. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs
-`make test` and prints `signoff/pending`. At commit e85a89c it took 129
-minutes in a fresh clone pinned to two cores, 218 core-minutes of simulation
-for the rows of sram, and 60 minutes on six cores. That is past the 105
-minutes that a two-core machine needs and the 30 aimed at on eight (design
-notes, section 3). Sign-off runs at most as many
+`make test` and prints `signoff/pending`. At commit f3ba583 it took 53
+minutes in a fresh clone on eight cores, not pinned, and the present design
+has not been run pinned to two cores. At commit e85a89c, before the
+periphery was drawn, it took 129 minutes pinned to two cores. Both are past
+the 30 minutes aimed at on eight cores and the 105 that a two-core machine
+needs (design notes, section 3). Sign-off runs at most as many
 simulations at once as the free memory allows at 3.3 GB each (7 on a 24 GB
 machine).
 
