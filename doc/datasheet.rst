@@ -98,7 +98,8 @@ a change of column group.
 The events of a read at tt are listed below, in ps from the clock pin's
 half-supply crossing, each at half supply. They are read off the saved
 waveforms of the words bench at tt in the CI run of commit f3ba583 (section
-7), read in cycle 25, the read that doc/plots/read_tt.png shows. That bench
+7), read in cycle 25, the read that doc/plots/read_tt.png shows, by a short
+script on the crossing functions of benches/readout.py that is not kept. That bench
 saves no probe of cki, the row clock, the detector or the dummy bitline's
 precharge, so the table gives none of them.
 
@@ -593,8 +594,8 @@ The figures of this datasheet come from the runs below.
    * - ``signoff run signoff/sram.toml`` in the CI run of commit f3ba583:
        ``.ci/run`` in a fresh clone with an empty HOME, on eight cores, not
        pinned (53 minutes)
-     - Sections 3 to 6, 8 and 10, and the read events of section 3 from the
-       words run's saved waveforms at tt
+     - Sections 3 to 6, 8 and 10, and the read events of section 3, read off
+       the words run's saved waveforms at tt by a script not kept
    * - The same run
      - doc/plots/read_tt.png, trim_codes.png, model_vs_transistors.png and
        snm_butterfly.png

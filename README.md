@@ -84,7 +84,7 @@ The specification's rows are summarised first.
 | Sense-enable delay monotonic over the codes | monotonic | monotonic | trim, every corner |
 | Sense-enable delay, code 3 over code 0 | 1.6 min | 1.67 | trim, tt |
 | Read energy per access | 2.0 pJ max | 5.01 pJ (out of reach, recorded, pending) | energy, tt |
-| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | no value (pending): one ff_hot sample found no flip point; the samples' sigma is 10.4 mV at tt | offset, tt, ss_cold, ff_hot |
+| Sense-amplifier offset sigma, 40 samples, extracted layout | 15 mV max | no value (pending): one ff_hot sample found no flip point; 10.4 mV at tt, computed from the samples outside sign-off (datasheet, section 4) | offset, tt, ss_cold, ff_hot |
 | Read static noise margin, lowest of 40 samples, schematic | 100 mV min | 276 mV | snm, sf_hot |
 | Model against transistors, differential at sense-enable | 15 % max | 8.71 % | model, ff_hot (1.76 to 5.77 % elsewhere) |
 | Trim-search bench, failed checks | 0 | 0 | logic |
@@ -175,9 +175,9 @@ CI (`.ci/run`) installs the Python packages, builds everything, runs
 `make test` and prints `signoff/pending`. At commit f3ba583 it took 53
 minutes in a fresh clone on eight cores, not pinned, and the present design
 has not been run pinned to two cores. At commit e85a89c, before the
-periphery was drawn, it took 129 minutes pinned to two cores. Both are past
-the 30 minutes aimed at on eight cores and the 105 that a two-core machine
-needs (design notes, section 3). Sign-off runs at most as many
+periphery was drawn, it took 129 minutes pinned to two cores. The first is
+past the 30 minutes aimed at on eight cores, and the second past the 105
+that a two-core machine needs (design notes, section 3). Sign-off runs at most as many
 simulations at once as the free memory allows at 3.3 GB each (7 on a 24 GB
 machine).
 
