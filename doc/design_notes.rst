@@ -1439,6 +1439,14 @@ transistors in each run (a bench of one slice where a row allows it) or
 fewer cycles in each write-margin sample's run, each of which needs its own
 comparison.
 
+With every periphery leaf extracted, ``.ci/run`` of commit 7b542a2 pinned to
+two cores in a fresh clone with an empty HOME took 127 minutes and exited 0
+(sram SIGNOFF OPEN on the items of signoff/pending, periphery and
+timing_core SIGNOFF PASS). The rows of sram took 6648 s and the faults
+730 s. That is past both the 105 minutes of the budget and the 120 of CI's
+limit, so a two-core machine would still not land CI. The cause and the
+places to cut are those above; no bench was shortened since.
+
 4. Crossings
 ============
 

@@ -172,12 +172,11 @@ installed from requirements.txt. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs
-`make test` and prints `signoff/pending`. At commit f3ba583 it took 53
-minutes in a fresh clone on eight cores, not pinned, and the present design
-has not been run pinned to two cores. At commit e85a89c, before the
-periphery was drawn, it took 129 minutes pinned to two cores. The first is
-past the 30 minutes aimed at on eight cores, and the second past the 105
-that a two-core machine needs (design notes, section 3). Sign-off runs at most as many
+`make test` and prints `signoff/pending`. In fresh clones with an empty HOME
+it took 53 minutes on eight cores, not pinned (commit f3ba583), and 127
+minutes pinned to two cores (commit 7b542a2). The first is past the 30
+minutes aimed at on eight cores, and the second past both the 105 that a
+two-core machine needs and CI's limit of 120 (design notes, section 3.2). Sign-off runs at most as many
 simulations at once as the free memory allows at 3.3 GB each (7 on a 24 GB
 machine).
 
